@@ -1,0 +1,36 @@
+rolda enable: short en pulses at full-scale input
+.include ../spice/rolda.spice
+
+vdd vdd 0 {vdd}
+vbsup bsup 0 {vdd}
+iib bsup ibias {ibias}
+rib bsup ibias 100meg
+vocm vocm 0 {vcm}
+
+* awake by 6 us; en held low for 2, 30 and 80 ns at 6, 12 and 18 us (plus 5 ns edges);
+* off at 24 us, high for 0.2 us at 26 us (shorter than t1), high again at 30 us
+ven enx 0 pwl(0 0 0.5u 0 0.505u {vdd}
++ 6u {vdd} 6.005u 0 6.007u 0 6.012u {vdd}
++ 12u {vdd} 12.005u 0 12.035u 0 12.04u {vdd}
++ 18u {vdd} 18.005u 0 18.085u 0 18.09u {vdd}
++ 24u {vdd} 24.005u 0
++ 26u 0 26.005u {vdd} 26.2u {vdd} 26.205u 0
++ 30u 0 30.005u {vdd})
+ren enx en 1k
+
+* +1.5 V differential held
+vsp sp 0 {vcm+0.75}
+vsn sn 0 {vcm-0.75}
+rsp sp inp 1k
+rsn sn inn 1k
+
+xdut vdd 0 inp inn outp outn vocm en ibias rolda
+xlp outp 0 cap_cmim w=36.5u l=36.5u
+xln outn 0 cap_cmim w=36.5u l=36.5u
+
+.control
+save v(enx) v(outp) v(outn) v(xdut.xcore.ota_on)
+tran 1n 36u 0 2n
+write enable.raw v(enx) v(outp) v(outn) v(xdut.xcore.ota_on)
+.endc
+.end

@@ -1,0 +1,27 @@
+rolda func: differential gain at 1.0 Vpp, 50 kHz, enabled through the sequencer
+.include ../spice/rolda.spice
+
+vdd vdd 0 {vdd}
+vbsup bsup 0 {vdd}
+iib bsup ibias {ibias}
+rib bsup ibias 100meg
+vocm vocm 0 {vcm}
+ven enx 0 pwl(0 0 0.5u 0 0.505u {vdd})
+ren enx en 1k
+
+* 0.5 V amplitude a side, starting once the macro is awake
+vsp sp 0 sin({vcm} 0.25 50k 6u)
+vsn sn 0 sin({vcm} -0.25 50k 6u)
+rsp sp inp 1k
+rsn sn inn 1k
+
+xdut vdd 0 inp inn outp outn vocm en ibias rolda
+xlp outp 0 cap_cmim w=36.5u l=36.5u
+xln outn 0 cap_cmim w=36.5u l=36.5u
+
+.control
+save v(sp) v(sn) v(outp) v(outn)
+tran 5n 66u 0 5n
+write func.raw v(sp) v(sn) v(outp) v(outn)
+.endc
+.end

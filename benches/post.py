@@ -1,0 +1,196 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import loop, noise, rawfile, settle, spectrum, worst  # noqa: E402
+
+SIGNAL_HZ = 50e3
+FULL_SCALE_RMS = 3.0 / (2 * math.sqrt(2))
+BAND_V = 0.5e-3
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def plot(name):
+    return rawfile.read_one(run_dir() / name)
+
+
+def report(**figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise SystemExit(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+
+def crossing(t, y, level, rising=True):
+    """First time y passes level in the given direction."""
+    above = y >= level
+    steps = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    if steps.size == 0:
+        raise SystemExit(f"signal never crosses {level:.3g} V")
+    k = steps[0]
+    return float(t[k] + (level - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k]))
+
+
+def require_enabled(name):
+    on = plot(name)["v(xdut.ota_on)" if "loop" in name else "v(xdut.xcore.ota_on)"]
+    if on[0].real < supply() / 2:
+        raise SystemExit("the operating point is not the enabled state (ota_on low)")
+
+
+def excursion(t, y, t_from, common):
+    """Largest move of an output beyond the span of its start, its final value and vocm."""
+    window = t >= t_from
+    final = settle.final_value(t, y)
+    low = min(y[window][0], final, common)
+    high = max(y[window][0], final, common)
+    return float(max(np.max(y[window]) - high, low - np.min(y[window]), 0.0))
+
+
+def func():
+    data = plot("func.raw")
+    t = data[data.scale]
+    x = data["v(sp)"] - data["v(sn)"]
+    y = data["v(outp)"] - data["v(outn)"]
+    gain = spectrum.gain_at(t, x, y, SIGNAL_HZ, periods=2)
+    report(gain=gain.real, gain_phase_deg=math.degrees(math.atan2(gain.imag, -gain.real)))
+
+
+def thd():
+    data = plot("thd.raw")
+    t = data[data.scale]
+    y = data["v(outp)"] - data["v(outn)"]
+    report(thd_db=spectrum.thd_db(t, y, SIGNAL_HZ, periods=2),
+           hd2_db=spectrum.hd2_db(t, y, SIGNAL_HZ, periods=2),
+           hd3_db=spectrum.hd3_db(t, y, SIGNAL_HZ, periods=2),
+           swing_vpp=2 * spectrum.harmonics(t, y, SIGNAL_HZ, periods=2, count=1)[0])
+
+
+def noise_figures():
+    require_enabled("noise_op.raw")
+    data = plot("noise.raw")
+    density = np.abs(data["onoise_spectrum"])
+    vn = noise.integrate(data[data.scale], density, 10, 1e6)
+    report(vn_uv=vn * 1e6, dr_db=noise.dynamic_range_db(FULL_SCALE_RMS, vn))
+
+
+def step():
+    data = plot("step.raw")
+    t = data[data.scale]
+    y = data["v(outp)"] - data["v(outn)"]
+    before = y[np.searchsorted(t, 7.9e-6)]
+    size = settle.final_value(t, y) - before
+    if abs(size + 1.5) > 0.15:
+        raise SystemExit(f"output step is {size:.3f} V, not -1.5 V")
+    report(settle_ns=settle.settling_time(t, y, 8e-6, BAND_V) * 1e9, step_v=size)
+
+
+def loop_figures():
+    require_enabled("loop_op.raw")
+    data = plot("loop.raw")
+    f = data[data.scale]
+    figures = {}
+    for mode in ("dm", "cm"):
+        gain = loop.double_injection(data[f"tv_{mode}"], data[f"ti_{mode}"])
+        pm, crossover = loop.margin(f, gain)
+        figures[f"pm_{mode}_deg"] = pm
+        figures[f"fc_{mode}_mhz"] = crossover / 1e6
+    report(**figures)
+
+
+CASES = {"0": "0", "p": "+1.5", "m": "-1.5"}
+SOURCES = {"xsfp": ("nmos", "foldp"), "xsfn": ("nmos", "foldn"), "xscp": ("nmos", "foldp"),
+           "xscn": ("nmos", "foldn"), "xtail": ("pmos", "tail"), "xlp": ("pmos", "lp"),
+           "xln": ("pmos", "ln")}
+
+
+def saturation_margin(data, dut, t, after):
+    """Least drain-source voltage beyond saturation among the first-stage sources."""
+    vdd = supply()
+    least = math.inf
+    for device, (kind, node) in SOURCES.items():
+        vdss = np.abs(data[f"v(@n.{dut}.xcore.xota.{device}.nsg13_hv_{kind}[vdss])"])
+        v = data[f"v({dut}.xcore.xota.{node})"]
+        vds = v if kind == "nmos" else vdd - v
+        least = min(least, float(np.min((vds - vdss)[t >= after])))
+    return least
+
+
+def wake():
+    data = plot("wake.raw")
+    t = data[data.scale]
+    vdd = supply()
+    common = float(os.environ["SIGNOFF_VCM"])
+    edge = crossing(t, data["v(enx)"], vdd / 2)
+    casc_on = crossing(t, data["v(xdut0.xcore.casc_on)"], vdd / 2)
+    ota_on = crossing(t, data["v(xdut0.xcore.ota_on)"], vdd / 2)
+
+    settling, excursions, margins = {}, {}, {}
+    for case, label in CASES.items():
+        outputs = [data[f"v(out{side}{case})"] for side in "pn"]
+        settling[label] = max(settle.settling_time(t, y, edge, BAND_V) for y in outputs)
+        excursions[label] = max(excursion(t, y, edge, common) for y in outputs)
+        margins[label] = saturation_margin(data, f"xdut{case}", t, ota_on)
+
+    tau = max(settle.time_constant(t, data["v(xdut0.xcore.vbnc)"], casc_on),
+              settle.time_constant(t, data["v(xdut0.xcore.vbpc)"], casc_on))
+    report(settle_us=worst.pick(settling, "max")[1] * 1e6,
+           excursion_mv=worst.pick(excursions, "max")[1] * 1e3,
+           sat_margin_mv=worst.pick(margins, "min")[1] * 1e3,
+           tau_us=tau * 1e6,
+           t1_us=(casc_on - edge) * 1e6,
+           t2_us=(ota_on - edge) * 1e6)
+
+
+LOW_PULSES_US = (("2 ns", 6, 12), ("30 ns", 12, 18), ("80 ns", 18, 24))
+SHORT_HIGH_US = (26, 30)
+LAST_WAKE_US = (30, 36)
+
+
+def enable():
+    data = plot("enable.raw")
+    t = data[data.scale]
+    vdd = supply()
+    common = float(os.environ["SIGNOFF_VCM"])
+    en = data["v(enx)"]
+    outputs = [data["v(outp)"], data["v(outn)"]]
+
+    settling, excursions = {}, {}
+    windows = list(LOW_PULSES_US) + [("wake", *LAST_WAKE_US)]
+    for label, start, stop in windows:
+        window = (t >= start * 1e-6) & (t <= stop * 1e-6)
+        tw = t[window]
+        edge = crossing(tw, en[window], vdd / 2)
+        settling[label] = max(settle.settling_time(tw, y[window], edge, BAND_V) for y in outputs)
+        excursions[label] = max(excursion(tw, y[window], tw[0], common) for y in outputs)
+
+    start, stop = SHORT_HIGH_US
+    window = (t >= start * 1e-6) & (t < stop * 1e-6)
+    excursions["short high"] = max(excursion(t[window], y[window], t[window][0], common) for y in outputs)
+    report(settle_us=worst.pick(settling, "max")[1] * 1e6,
+           excursion_mv=worst.pick(excursions, "max")[1] * 1e3,
+           short_high_ota_on_v=float(np.max(data["v(xdut.xcore.ota_on)"][window])))
+
+
+BENCHES = {"func": func, "thd": thd, "noise": noise_figures, "step": step,
+           "loop": loop_figures, "wake": wake, "enable": enable}
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        raise SystemExit(f"usage: post.py {{{','.join(BENCHES)}}}")
+    BENCHES[sys.argv[1]]()

@@ -1,0 +1,138 @@
+Design notes
+============
+
+Each failure met while the macro was designed is kept here with its cause and fix.
+Figures are from the schematic, in the testbench or the block run named.
+
+Output common mode 80 to 145 mV off vocm
+----------------------------------------
+
+The first cut put the output common mode at 1.28 V (tt, operating point of the core).
+The common-mode loop injects its correction at the folding node, where the first stage
+must balance to the microampere because o1 is pinned by the second stage. The error
+pair is degenerated to hold the common-mode crossover, so its transconductance into
+the folding node is only about 90 uS, and every microampere of systematic imbalance
+moves the output common mode by about 11 mV. The vcmfb sinks sat at 0.55 V while
+their reference diode sat at 0.94 V, and the fixed sink part and the PMOS sources were
+off by a few percent through channel-length modulation.
+
+The CMFB diodes were given a cascode biased from vbnc_raw, so their drains sit at the
+folding-node voltage, and the sinks were split 3.25 units fixed and 8 units from vcmfb.
+The output common mode is now within 6 mV of 1.4 V at tt, ss_cold and ff_hot.
+
+Folding node too high at ff_hot
+-------------------------------
+
+With the vbnc_raw diode at w = 0.5 um, l = 2 um the folding node spread from 0.43 V
+(ss_cold) to 0.64 V (ff_hot), leaving the NMOS cascode only 0.22 V at ff_hot. The
+diode was widened to 0.8 um, which gives 0.35, 0.42 and 0.48 V at ss_cold, tt and
+ff_hot.
+
+Flicker noise of the folding sinks
+----------------------------------
+
+The first sinks (units of w = 2 um, l = 1 um) gave 63 uV rms of output noise and 84.5 dB
+of dynamic range at tt, with 46 uV of it flicker noise from the sinks. The unit was
+made w = 4 um, l = 2 um (four times the gate area at the same gm/Id), which brought the
+total to 48.5 uV and 86.8 dB. The vcmfb mirror pole moved down with the larger gates
+but stays above five times the common-mode crossover.
+
+Outputs toward vdd at bias_on
+-----------------------------
+
+In the first wake run (tt) both outputs jumped to 2.25 V at bias_on and crept back
+over a microsecond. The second-stage loads on vbp2 turned on within 0.1 us, while
+the 10 uA vo1_rep replica needed about 0.4 us to charge o1 and its 2 pF Miller
+capacitor. The replica was raised to 50 uA (five driver units) and is switched off at
+ota_on, when it no longer holds o1. A series switch at its source first starved it to
+36 uA and parked the outputs at 2.5 V, so the switch was moved to its drain. Channel-
+length modulation then left the drivers 2.5% stronger than the replica at the output
+voltage, a 124 mV common-mode offset during the hold. The replica diode was made 5%
+wider, which holds the outputs at 1.39 to 1.43 V across the corners during the hold.
+
+Cascode filter slower than planned
+----------------------------------
+
+With 200 kOhm and 1.5 pF the cascode gates rose with a 0.48 us time constant at tt,
+because the weak diodes that make vbnc_raw and vbpc_raw add tens of kOhm of source
+impedance. At wcs passives that approaches the 0.6 us limit. The resistors were cut to
+160 kOhm, for 0.42 us at tt.
+
+Timestep too small at the switching edges
+-----------------------------------------
+
+ngspice stopped with "timestep too small" at casc_on and ota_on in several testbenches
+and mismatch samples, always naming the node ibias, which was quiet at the time. With
+rolda_seq replaced by ideal sources the same runs completed, and rolda_seq alone also
+completed, so the failure needs the sequencer's regenerative edges and the analog load
+together. Second-order gear failed in roughly one run of five, trapezoidal integration
+about as often, and 2 to 20 fF wire loads on the sequencer nodes or 2 kOhm in the
+control lines only moved the failures. First-order gear (``maxord=1``) with
+``rshunt=1e12`` completed every testbench at the three corners and every mismatch
+sample, so the configuration sets both. The THD at tt reads -108.5 dB with either
+order. ``rshunt`` also cures the operating point at ss_cold with en low, where the
+amplifier's internal nodes float between switched-off devices and gmin stepping failed.
+The Schmitt triggers in rolda_seq pull their stack midpoints to the rails from the
+buffered output, which failed less often than the source-follower feedback.
+
+A 100 MOhm output resistance on the bench current source and a 2 pF cap_cmim on the
+ibias reference were added while this was chased. The capacitor is kept, because it
+holds the reference while the mirror gate lines connect at bias_on and ota_on.
+
+Restart after a 2 ns en pulse began from a residual charge
+----------------------------------------------------------
+
+The off latch clears as soon as both delay detectors read below their low threshold,
+and the 2 um clamps had not finished discharging the delay capacitors, so t1 after a
+2 ns pulse came out 2% (tt) to 4% (ss_cold) short. The clamps were widened to 4 um,
+which leaves under 9 mV and a restart within 0.1% of a clean wake (seq_block).
+
+Output common mode lost during the hold
+---------------------------------------
+
+With o1 held at the vo1_rep replica the output common mode during bias_on and casc_on
+is set only by how well the drivers match their loads. The outputs reach it through
+the gain network alone, so every microampere of mismatch moves them by 20 mV, and no
+open-loop replica holds the currents to 1% while vbp2 ramps. The error amplifier,
+which runs from bias_on, now closes a hold loop: a short-channel mirror of its
+sense-side diode draws about 85 uA from the replica node until ota_on, and the replica
+source supplies 145 uA. The mirror's gate was first a copy of the 8-unit vcmfb sinks,
+which doubled the capacitance at the diode and cut the common-mode margin at ff_hot
+from 71 to 59 degrees, so it was made short-channel. The replica source was trimmed
+to 14.5 units, which leaves the held common mode within about 50 mV of 1.4 V at the
+three corners (operating point in the hold state).
+
+The second-stage loads on vbp2 switched on within 0.1 us of bias_on, faster than the
+held o1 could follow, and the outputs jumped by 0.6 V. Their gate line now comes
+through a 100 kOhm, 0.1 us low-pass in rolda_bias, tied to vdd at once when bias_on
+falls. Without that tie the filtered loads kept driving for 0.2 us after en fell and
+the enable bench saw the outputs rise toward vdd at every low pulse.
+
+At ota_on the first-stage gate lines are switched from their rails to the bias lines
+and share their charge with them. The PMOS line drew vbp1 toward vdd and delayed the
+tail and loads by about 40 ns, which sent both outputs 0.55 V up (tt). A 4 pF
+cap_cmim on vbp1 cut that to the remaining transient described below.
+
+Wake and enable excursions still too large
+------------------------------------------
+
+The project bounds the excursion at 100 mV. At tt the wake testbench reads about
+300 mV and the enable testbench about 400 mV. Two events remain. At bias_on the
+outputs move by up to 0.28 V while the held o1 catches up with the loads. At ota_on
+the vcmfb line, held at vss until then, takes its charge from the error amplifier's
+10 uA diode, the vcmfb sinks start about 25 ns late, and the output common mode dips
+0.3 V and overshoots by 0.25 V before the common-mode loop recovers. Connecting the
+vcmfb line from casc_on instead, so the sinks run through the cascodes during the
+hold, made the hold itself fail (outputs at 0.5 V before casc_on, 1.26 V excursion),
+and a stiffer 40 uA error amplifier made the excursion larger. Both were dropped. The
+rows stay open in signoff/pending.
+
+Sequence order during a supply ramp
+-----------------------------------
+
+With en tied to a supply that rises over 10 us, casc_on rises together with bias_on,
+because the RC delays are short against the ramp and the sequencer has no supply
+detector (which would draw static current). The macro still ends in its operating
+point at every corner, with the output common mode within 6 mV of vocm (powerup), but
+the cascode gates are not released after the mirrors there. This is not covered by a
+row yet.
