@@ -23,10 +23,12 @@ iin 0 outn dc 0 ac 0
 xlp outp 0 cap_cmim w=36.5u l=36.5u
 xln outn 0 cap_cmim w=36.5u l=36.5u
 
-.nodeset v(xdut.xseq.run)={vdd} v(xdut.xseq.run_n)=0 v(outp)={vcm} v(outn)={vcm}
-+ v(xdut.xota.o1p)=0.85 v(xdut.xota.o1n)=0.85 v(xdut.sump)={vcm} v(xdut.sumn)={vcm}
-
+* en high at dc leaves the off latch bistable, and at ff_hot gmin and source stepping
+* found a state with the bias generator near off. The operating point is therefore
+* taken as the macro powers up: a transient with the supplies ramped over 10 us and
+* held to 30 us (ngspice's optran), with no plain dc iteration first
 .control
+optran 0 0 0 2n 30u 10u
 op
 write loop_op.raw v(xdut.ota_on)
 

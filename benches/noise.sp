@@ -17,12 +17,12 @@ xdut vdd 0 inp inn outp outn vocm en ibias rolda
 xlp outp 0 cap_cmim w=36.5u l=36.5u
 xln outn 0 cap_cmim w=36.5u l=36.5u
 
-* en high at dc leaves the off latch bistable, so the operating point is steered to run,
-* and to the amplifier's own operating point, which ff_hot did not find unaided
-.nodeset v(xdut.xcore.xseq.run)={vdd} v(xdut.xcore.xseq.run_n)=0 v(outp)={vcm} v(outn)={vcm}
-+ v(xdut.xcore.xota.o1p)=0.85 v(xdut.xcore.xota.o1n)=0.85 v(xdut.xcore.sump)={vcm} v(xdut.xcore.sumn)={vcm}
-
+* en high at dc leaves the off latch bistable, and at ff_hot gmin and source stepping
+* found a state with the bias generator near off. The operating point is therefore
+* taken as the macro powers up: a transient with the supplies ramped over 10 us and
+* held to 30 us (ngspice's optran), with no plain dc iteration first
 .control
+optran 0 0 0 2n 30u 10u
 noise v(outp,outn) vsp dec 20 10 1meg
 write noise.raw noise1.all
 op

@@ -136,3 +136,17 @@ detector (which would draw static current). The macro still ends in its operatin
 point at every corner, with the output common mode within 6 mV of vocm (powerup), but
 the cascode gates are not released after the mirrors there. This is not covered by a
 row yet.
+
+No operating point for the loop-gain testbench at ff_hot
+-------------------------------------------------------
+
+With en high at dc the off latch is bistable. At ff_hot the plain dc iteration, gmin
+stepping and source stepping all failed, and ngspice's default transient fallback
+(100 ns steps, no supply ramp) stopped with timestep too small, so the loop testbench
+gave no phase margin there. A transient fallback after gmin stepping with a 5 us ramp
+found a false state: bias line at 0.47 V instead of 0.85 V, folding nodes at 0.15 V,
+and a loop gain of 1e-9. The loop and noise testbenches now take their operating point
+as the macro powers up: ngspice's optran with no dc iteration, the supplies ramped over
+10 us and held to 30 us. The phase margins are those of the earlier runs (72.2 and
+66.2 degrees at ff_hot, from `signoff sim signoff/rolda.toml loop --corner ff_hot`,
+schematic), and the noise figures did not move.

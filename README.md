@@ -43,25 +43,31 @@ in, and 10 kOhm back, on each side.
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with estimated wire
-loads), from `make` (`signoff sim signoff/rolda.toml BENCH --corner CORNER`), at the
-corner named. Nothing is extracted yet. Rows marked open are listed in
-`signoff/pending`.
+loads), from the run `signoff run signoff/rolda.toml` on these sources (its figures are
+in build/signoff/rolda/spec/values.csv), at the corner named. `make`, or
+`signoff sim signoff/rolda.toml BENCH --corner CORNER`, reruns one testbench. Nothing
+is extracted yet. Rows marked open miss their limit and are listed in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | testbench |
 |---|---|---|---|---|---|
 | differential gain (V/V) | -1.03 to -0.97 | -0.9994 | -1.0077 | -0.9896 | func |
-| THD at 3.0 Vpp, 50 kHz (dB) | -74 at most | -108.5 | RESULT_THD_SS | RESULT_THD_FF | thd |
-| THD, 10 mismatch samples at tt, worst (dB) | -74 at most | RESULT_THD_MM | | | thd |
-| dynamic range, 10 Hz to 1 MHz (dB) | 82 at least | 86.8 | 87.8 | RESULT_DR_FF | noise |
-| output noise (uV rms) | | 48.5 | 43.1 | RESULT_VN_FF | noise |
+| THD at 3.0 Vpp, 50 kHz (dB) | -74 at most | -108.5 | -110.9 | -105.4 | thd |
+| THD, 10 mismatch samples at tt, worst (dB) | -74 at most | -107.2 | | | thd |
+| dynamic range, 10 Hz to 1 MHz (dB) | 82 at least | 86.8 | 87.8 | 86.1 | noise |
+| output noise (uV rms) | | 48.5 | 43.1 | 52.3 | noise |
 | settling of a 1.5 V step to 0.5 mV (ns) | 250 at most | 55.6 | 65.8 | 55.4 | step |
 | differential phase margin (deg) | 55 at least | 76.1 | 80.6 | 72.2 | loop |
 | common-mode phase margin (deg) | 55 at least | 71.7 | 75.9 | 66.3 | loop |
-| wake to 0.5 mV (us) | 5 at most | RESULT_WAKE | | | wake |
-| cascode filter time constant (us) | 0.6 at most | RESULT_TAU | | | wake |
-| enabled supply current (mA) | 1.0 at most (tt) | RESULT_IDD_ON | | | supply |
-| disabled supply current (uA) | 1 at most | RESULT_IDD_OFF | | | supply |
-| input offset, sigma of 10 samples (mV) | reported | RESULT_VOS | | | offset |
+| wake to 0.5 mV (us) | 5 at most | 2.47 | 3.04 | 2.17 | wake |
+| cascode filter time constant (us) | 0.6 at most | 0.418 | 0.462 | 0.372 | wake |
+| least saturation margin of the OTA sources after ota_on (mV) | 0 at least | 61 | 39 | 53 | wake |
+| output excursion on wake (mV), open | 100 at most | 299 | 314 | 453 | wake |
+| output excursion after short en pulses (mV), open | 100 at most | 405 | 433 | 382 | enable |
+| settling after short en pulses to 0.5 mV (us) | 5 at most | 2.45 | 3.14 | 2.16 | enable |
+| output common mode after a 10 us supply ramp, error (mV) | 20 at most | 2.5 | 5.6 | 2.0 | powerup |
+| enabled supply current (mA) | 1.0 at most (tt) | 0.817 | 0.807 | 0.827 | supply |
+| disabled supply current (uA) | 1 at most | 0.0012 | 0.0011 | 0.0044 | supply |
+| input offset, sigma of 10 samples (mV) | reported | 3.23 | | | offset |
 
 ## Set-up
 
