@@ -124,8 +124,34 @@ the vcmfb line, held at vss until then, takes its charge from the error amplifie
 0.3 V and overshoots by 0.25 V before the common-mode loop recovers. Connecting the
 vcmfb line from casc_on instead, so the sinks run through the cascodes during the
 hold, made the hold itself fail (outputs at 0.5 V before casc_on, 1.26 V excursion),
-and a stiffer 40 uA error amplifier made the excursion larger. Both were dropped. The
-rows stay open in signoff/pending.
+and a stiffer 40 uA error amplifier made the excursion larger. Both were dropped.
+
+A third attempt took the hand-over at ota_on apart with a wake run at tt (outputs,
+o1, the gate lines and vcmfb saved). Within 10 ns of ota_on the tail, the loads and
+the fixed sinks are on, while the vcmfb line, charged from vss by the error
+amplifier's diode, needs about 30 ns; dsense drops from 0.93 V to 0.26 V as it shares
+its charge with the sink gates. For those 30 ns each folding node lacks about 78 uA of
+sink, o1 rises by 50 mV, and the drivers pull the output common mode down to 1.11 V;
+the common-mode loop then overshoots to 1.64 V. Three changes were tried, each with
+`signoff sim signoff/rolda.toml wake --corner tt` on the schematic:
+
+- vcmfb precharged from bias_on and the vcmfb sinks switched at their sources at
+  ota_on: the sinks now lead the tail, the common mode rises to 1.59 V, and the
+  excursion reads 315 mV; the final common mode also settled 97 mV low, not explained.
+- the o1 hold, the common-mode hold and the output short released about 70 ns after
+  ota_on (an rppd and cap_cmim delay and a NAND gate): the 4 um hold switches do not
+  hold o1 against the sources' turn-on, the common mode falls to 1.14 V at once, and
+  the excursion reads 369 mV.
+- the tail, load and fixed-sink gate lines ramped through rppd resistors (time
+  constants near 60 ns and 180 ns): o1 floats after the release while the sources are
+  still weak, the common mode falls to 0.92 V, and the excursion reads 486 to 507 mV.
+
+None was kept. The likely cure is a hand-over with the sources already balanced: all
+OTA sources running from casc_on into folding nodes whose net current the
+common-mode hold loop nulls, with o1 held by switches stiff enough to take the
+remaining error, so that ota_on only opens the holds. That changes the wake sequence
+of the architecture, and it is left for the next step. The rows stay open in
+signoff/pending with the figures of the run named there.
 
 Sequence order during a supply ramp
 -----------------------------------

@@ -105,7 +105,9 @@ Second review
      - The second-stage loads run from vbp2, live from bias_on, and the vo1_rep replica
        runs at 50 uA while it holds o1, so o1 and its Miller capacitors follow vbp2. The
        excursion is taken from the enable edge.
-     - ``wake``: ``excursion_mv`` and ``settle_us`` from the enable edge.
+     - ``wake``: ``excursion_mv`` and ``settle_us`` from the enable edge. The outputs no
+       longer go to vss, but the excursion (299 mV at tt) still misses the project's
+       100 mV bound, from the hand-over at ota_on; the row is open in signoff/pending.
    * - 3
      - Most rows are never run with the extracted core.
      - serious

@@ -4,7 +4,8 @@
 xta sa vbp2 vdd vdd sg13_hv_pmos w=6u l=1u
 xtb sb vbp2 vdd vdd sg13_hv_pmos w=6u l=1u
 
-* degeneration holds the common-mode crossover near 7 MHz with a 7:1 mirror
+* degeneration, 30 kOhm a side, holds the common-mode crossover near 5 MHz (5.2 MHz
+* at tt in the loop testbench) with the 8:1 vcmfb mirror
 xrdeg sa sb vss rppd w=0.5u l=115u b=0
 
 * error pair

@@ -14,7 +14,8 @@ xtail tail pgate vdd vdd sg13_hv_pmos w=60u l=1u ng=10
 xinp foldp inp tail tail sg13_hv_pmos w=120u l=0.5u ng=12
 xinn foldn inn tail tail sg13_hv_pmos w=120u l=0.5u ng=12
 
-* folding sinks: 40 uA fixed, 70 uA from vcmfb, so the fixed part stays under the 60 uA load
+* folding sinks: 3.25 units (about 32 uA) fixed, the rest (about 78 uA) from vcmfb, so
+* the fixed part stays under the 60 uA load at every corner
 xsfp foldp ngate vss vss sg13_hv_nmos w=13u l=2u ng=4
 xsfn foldn ngate vss vss sg13_hv_nmos w=13u l=2u ng=4
 xscp foldp vcmfb vss vss sg13_hv_nmos w=32u l=2u ng=8
