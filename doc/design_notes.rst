@@ -136,7 +136,7 @@ the common-mode loop then overshoots to 1.64 V. Three changes were tried, each w
 `signoff sim signoff/rolda.toml wake --corner tt` on the schematic:
 
 - vcmfb precharged from bias_on and the vcmfb sinks switched at their sources at
-  ota_on: the sinks now lead the tail, the common mode rises to 1.59 V, and the
+  ota_on: the sinks now start before the tail, the common mode rises to 1.59 V, and the
   excursion reads 315 mV; the final common mode also settled 97 mV low, not explained.
 - the o1 hold, the common-mode hold and the output short released about 70 ns after
   ota_on (an rppd and cap_cmim delay and a NAND gate): the 4 um hold switches do not
