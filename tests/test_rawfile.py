@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -5,19 +6,27 @@ import pytest
 
 from measure import rawfile
 
-CASES = Path(__file__).parent / "cases"
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import make_cases  # noqa: E402
+
 RESISTANCE = 1e3
 CAPACITANCE = 1e-9
 
 
 @pytest.fixture(scope="module")
-def binary_plots():
-    return rawfile.read(CASES / "rc_binary.raw")
+def cases(tmp_path_factory):
+    """The rawfile cases, written afresh by ngspice and make_cases for this run."""
+    return make_cases.write_cases(tmp_path_factory.mktemp("cases"))
 
 
 @pytest.fixture(scope="module")
-def ascii_plots():
-    return rawfile.read(CASES / "rc_ascii.raw")
+def binary_plots(cases):
+    return rawfile.read(cases / "rc_binary.raw")
+
+
+@pytest.fixture(scope="module")
+def ascii_plots(cases):
+    return rawfile.read(cases / "rc_ascii.raw")
 
 
 def test_plots_and_names(binary_plots):
@@ -54,8 +63,8 @@ def test_binary_and_ascii_agree(binary_plots, ascii_plots):
             np.testing.assert_allclose(left[name], right[name], rtol=1e-13, atol=1e-300)
 
 
-def test_batch_rawfile(binary_plots):
-    plot = rawfile.read_one(CASES / "rc_batch.raw")
+def test_batch_rawfile(cases, binary_plots):
+    plot = rawfile.read_one(cases / "rc_batch.raw")
     assert plot.name == "Transient Analysis"
     np.testing.assert_allclose(plot["v(out)"], binary_plots[0]["v(out)"], rtol=1e-12)
 
@@ -67,9 +76,9 @@ def test_lookup_ignores_case(binary_plots):
         binary_plots[0]["v(missing)"]
 
 
-def test_read_one_refuses_several_plots():
+def test_read_one_refuses_several_plots(cases):
     with pytest.raises(rawfile.RawfileError, match="expected one plot, found 2"):
-        rawfile.read_one(CASES / "rc_binary.raw")
+        rawfile.read_one(cases / "rc_binary.raw")
 
 
 @pytest.mark.parametrize("name, message", [
@@ -80,9 +89,9 @@ def test_read_one_refuses_several_plots():
     ("garbled_count.raw", "wrong No. Points"),
     ("garbled_value.raw", "bad value '1.#QNAN' at line 29"),
 ])
-def test_broken_files_fail(name, message):
+def test_broken_files_fail(cases, name, message):
     with pytest.raises(rawfile.RawfileError, match=name) as error:
-        rawfile.read(CASES / name)
+        rawfile.read(cases / name)
     assert message in str(error.value)
 
 
@@ -93,8 +102,8 @@ def test_empty_file_fails(tmp_path):
         rawfile.read(path)
 
 
-def test_leftover_data_fails(tmp_path):
+def test_leftover_data_fails(cases, tmp_path):
     path = tmp_path / "leftover.raw"
-    path.write_bytes((CASES / "rc_ascii.raw").read_bytes() + b" 7\t1.0,0.0\n")
+    path.write_bytes((cases / "rc_ascii.raw").read_bytes() + b" 7\t1.0,0.0\n")
     with pytest.raises(rawfile.RawfileError, match="unexpected data after plot 'AC Analysis'"):
         rawfile.read(path)
