@@ -28,7 +28,7 @@ xln outn 0 cap_cmim w=36.5u l=36.5u
 * taken as the macro powers up: a transient with the supplies ramped over 10 us and
 * held to 30 us (ngspice's optran), with no plain dc iteration first
 .control
-optran 0 0 0 2n 30u 10u
+optran 0 0 0 10n 30u 10u
 op
 write loop_op.raw v(xdut.ota_on)
 

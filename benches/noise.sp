@@ -22,7 +22,7 @@ xln outn 0 cap_cmim w=36.5u l=36.5u
 * taken as the macro powers up: a transient with the supplies ramped over 10 us and
 * held to 30 us (ngspice's optran), with no plain dc iteration first
 .control
-optran 0 0 0 2n 30u 10u
+optran 0 0 0 10n 30u 10u
 noise v(outp,outn) vsp dec 20 10 1meg
 write noise.raw noise1.all
 op

@@ -18,7 +18,8 @@ off by a few percent through channel-length modulation.
 
 The CMFB diodes were given a cascode biased from vbnc_raw, so their drains sit at the
 folding-node voltage, and the sinks were split 3.25 units fixed and 8 units from vcmfb.
-The output common mode is now within 6 mV of 1.4 V at tt, ss_cold and ff_hot.
+The output common mode is now within 6 mV of 1.4 V at tt, ss_cold and ff_hot (2.5, 5.6
+and 2.0 mV in the powerup testbench of `signoff run signoff/rolda.toml`).
 
 Folding node too high at ff_hot
 -------------------------------
@@ -34,7 +35,7 @@ Flicker noise of the folding sinks
 The first sinks (units of w = 2 um, l = 1 um) gave 63 uV rms of output noise and 84.5 dB
 of dynamic range at tt, with 46 uV of it flicker noise from the sinks. The unit was
 made w = 4 um, l = 2 um (four times the gate area at the same gm/Id), which brought the
-total to 48.5 uV and 86.8 dB. The vcmfb mirror pole moved down with the larger gates
+total to 48.5 uV and 86.8 dB (noise testbench at tt, `signoff run`). The vcmfb mirror pole moved down with the larger gates
 but stays above five times the common-mode crossover.
 
 Outputs toward vdd at bias_on
@@ -56,7 +57,7 @@ Cascode filter slower than planned
 With 200 kOhm and 1.5 pF the cascode gates rose with a 0.48 us time constant at tt,
 because the weak diodes that make vbnc_raw and vbpc_raw add tens of kOhm of source
 impedance. At wcs passives that approaches the 0.6 us limit. The resistors were cut to
-160 kOhm, for 0.42 us at tt.
+160 kOhm, for 0.42 us at tt (wake testbench, `signoff run`).
 
 Timestep too small at the switching edges
 -----------------------------------------
@@ -70,7 +71,7 @@ about as often, and 2 to 20 fF wire loads on the sequencer nodes or 2 kOhm in th
 control lines only moved the failures. First-order gear (``maxord=1``) with
 ``rshunt=1e12`` completed every testbench at the three corners and every mismatch
 sample, so the configuration sets both. The THD at tt reads -108.5 dB with either
-order. ``rshunt`` also cures the operating point at ss_cold with en low, where the
+order (thd testbench). ``rshunt`` also cures the operating point at ss_cold with en low, where the
 amplifier's internal nodes float between switched-off devices and gmin stepping failed.
 The Schmitt triggers in rolda_seq pull their stack midpoints to the rails from the
 buffered output, which failed less often than the source-follower feedback.
@@ -171,8 +172,14 @@ stepping and source stepping all failed, and ngspice's default transient fallbac
 (100 ns steps, no supply ramp) stopped with timestep too small, so the loop testbench
 gave no phase margin there. A transient fallback after gmin stepping with a 5 us ramp
 found a false state: bias line at 0.47 V instead of 0.85 V, folding nodes at 0.15 V,
-and a loop gain of 1e-9. The loop and noise testbenches now take their operating point
-as the macro powers up: ngspice's optran with no dc iteration, the supplies ramped over
-10 us and held to 30 us. The phase margins are those of the earlier runs (72.2 and
-66.2 degrees at ff_hot, from `signoff sim signoff/rolda.toml loop --corner ff_hot`,
+and a loop gain of 1e-9. The circuit does not hold that state: a copy of the powerup
+testbench with the supply, the ibias supply, vocm and the inputs all ramped over 5 us
+(run once at ff_hot, not kept) powered up with ota_on high and the output common mode
+2.0 mV from vocm, so the false state is left over from the failed gmin stepping. The
+loop and noise testbenches now take their operating point as the macro powers up:
+ngspice's optran with no dc iteration and no gmin stepping, the supplies ramped over
+10 us and held to 30 us, in 10 ns steps. Steps of 2 ns gave the same phase margins to
+0.001 degree at ff_hot and took 2.5 times as long, since every ac analysis repeats the
+operating point. The phase margins are those of the earlier runs (72.2 and 66.2
+degrees at ff_hot, from `signoff sim signoff/rolda.toml loop --corner ff_hot`,
 schematic), and the noise figures did not move.

@@ -2,11 +2,12 @@
 
 ROLDA is a fully differential, inverting unity-gain ADC driver macro for 3.3 V
 microcontrollers on IHP SG13G2, built from sg13_hv MOS, rppd resistors and cap_cmim
-capacitors. It runs from 3.0 to 3.6 V over -40 to 85 C on about 0.82 mA and drives
-3.0 Vpp differential into 2 pF per side. A power-down pin stops every bias current and
-shorts the outputs together. On wake a sequencer raises the bias in a fixed order and
-releases the cascode gates through an rppd and cap_cmim low-pass, so the amplifier's
-sources start at their operating points.
+capacitors. It runs from 3.0 to 3.6 V over -40 to 85 C on about 0.82 mA (schematic,
+supply testbench at tt, see Results) and drives 3.0 Vpp differential into 2 pF per
+side. A power-down pin stops every bias current and shorts the outputs together. On
+wake a sequencer raises the bias in a fixed order and releases the cascode gates
+through an rppd and cap_cmim low-pass, so the amplifier's sources start at their
+operating points.
 
 ```
             Rin 9k                      Rf 10k (Cf 0.25p)
