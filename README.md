@@ -58,7 +58,7 @@ is extracted yet. Rows marked open miss their limit and are listed in `signoff/p
 | output noise (uV rms) | | 48.5 | 43.1 | 52.3 | noise |
 | settling of a 1.5 V step to 0.5 mV (ns) | 250 at most | 55.6 | 65.8 | 55.4 | step |
 | differential phase margin (deg) | 55 at least | 76.1 | 80.6 | 72.2 | loop |
-| common-mode phase margin (deg) | 55 at least | 71.7 | 75.9 | 66.3 | loop |
+| common-mode phase margin (deg) | 55 at least | 71.7 | 75.9 | 66.2 | loop |
 | wake to 0.5 mV (us) | 5 at most | 2.47 | 3.04 | 2.17 | wake |
 | cascode filter time constant (us) | 0.6 at most | 0.418 | 0.462 | 0.372 | wake |
 | least saturation margin of the OTA sources after ota_on (mV) | 0 at least | 61 | 39 | 53 | wake |
