@@ -221,11 +221,13 @@ def _ascii_values(cursor, plot, points, variables, is_complex):
             if len(fields) != 1:
                 cursor.fail(f"bad value line {cursor.line_number}: {line[:60]!r}")
 
+            # a line without its newline was cut, even where what is left still reads
+            # as a shorter number
+            if cursor.cut:
+                truncated(point)
             try:
                 values[point, variable] = _number(fields[0], is_complex)
             except ValueError:
-                if cursor.cut:
-                    truncated(point)
                 cursor.fail(f"bad value {fields[0]!r} at line {cursor.line_number}")
     return values
 

@@ -85,6 +85,7 @@ def test_read_one_refuses_several_plots(cases):
     ("truncated_header.raw", "truncated in the variable list"),
     ("truncated_binary.raw", "truncated after 20 of 41 points"),
     ("truncated_ascii.raw", "truncated after 5 of 41 points"),
+    ("truncated_last_value.raw", "truncated after 6 of 7 points"),
     ("garbled_header.raw", "bad header line 5: 'Flags= real'"),
     ("garbled_count.raw", "wrong No. Points"),
     ("garbled_value.raw", "bad value '1.#QNAN' at line 29"),

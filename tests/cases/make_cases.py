@@ -61,6 +61,9 @@ def derive(out):
     # cut inside a number of the fifth transient point
     (out / "truncated_ascii.raw").write_bytes(text[:text.index(b"\n 5\t") + 9])
 
+    # cut inside the last value, which still reads as a number without its exponent
+    (out / "truncated_last_value.raw").write_bytes(text[:text.rstrip().rindex(b"e")])
+
     (out / "garbled_header.raw").write_bytes(text.replace(b"Flags: real", b"Flags= real", 1))
 
     # five more points than written make the data run into the ac plot
