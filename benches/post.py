@@ -109,6 +109,7 @@ def loop_figures():
         pm, crossover = loop.margin(f, gain)
         figures[f"pm_{mode}_deg"] = pm
         figures[f"fc_{mode}_mhz"] = crossover / 1e6
+        figures[f"lf_gain_{mode}_db"] = 20 * math.log10(abs(gain[0]))
     report(**figures)
 
 

@@ -117,6 +117,9 @@ let pulse_80ns_ota_return_us = (p80_ota - p80_en_rise)*1e6
 let pulse_80ns_t1_us = (p80_casc - p80_bias)*1e6
 let pulse_80ns_t2_us = (p80_ota - p80_bias)*1e6
 
+* restart after each low pulse against a clean wake
+let restart_t1_error_pct = 100*max(abs(pulse_2ns_t1_us - t1_us), max(abs(pulse_30ns_t1_us - t1_us), abs(pulse_80ns_t1_us - t1_us)))/t1_us
+
 * delay capacitor voltage when its charge restarts
 let restart_ramp_max_mv = max(max(abs(p2_ramp1), abs(p2_ramp2)), max(max(abs(p30_ramp1), abs(p30_ramp2)), max(abs(p80_ramp1), abs(p80_ramp2))))*1e3
 
@@ -141,7 +144,7 @@ meas tran off_current avg i(vsupply_off) from=11.8u to=12.8u
 let leak_off_na = -off_current*1e9
 
 * a failed measure leaves its figure undefined, printed as failed
-foreach name high_pulse_bias_on_us high_pulse_casc_on_max_v high_pulse_ota_on_max_v wake_bias_on_ns t1_us t2_us t2_minus_t1_us skew_bias_ns skew_casc_ns skew_ota_ns edge_rise_max_ns edge_fall_max_ns pulse_2ns_ota_off_ns pulse_2ns_ota_return_us pulse_2ns_t1_us pulse_2ns_t2_us pulse_30ns_ota_off_ns pulse_30ns_ota_return_us pulse_30ns_t1_us pulse_30ns_t2_us pulse_80ns_ota_off_ns pulse_80ns_ota_return_us pulse_80ns_t1_us pulse_80ns_t2_us restart_ramp_max_mv powerup_bias_on_us powerup_casc_on_us powerup_ota_on_us powerup_on_end_min_v powerup_onb_end_max_v leak_off_na
+foreach name high_pulse_bias_on_us high_pulse_casc_on_max_v high_pulse_ota_on_max_v wake_bias_on_ns t1_us t2_us t2_minus_t1_us skew_bias_ns skew_casc_ns skew_ota_ns edge_rise_max_ns edge_fall_max_ns pulse_2ns_ota_off_ns pulse_2ns_ota_return_us pulse_2ns_t1_us pulse_2ns_t2_us pulse_30ns_ota_off_ns pulse_30ns_ota_return_us pulse_30ns_t1_us pulse_30ns_t2_us pulse_80ns_ota_off_ns pulse_80ns_ota_return_us pulse_80ns_t1_us pulse_80ns_t2_us restart_ramp_max_mv restart_t1_error_pct powerup_bias_on_us powerup_casc_on_us powerup_ota_on_us powerup_on_end_min_v powerup_onb_end_max_v leak_off_na
   if length($name) > 0
     let value = $name
     echo "$name = $&value"
