@@ -1,9 +1,13 @@
+SHELL := bash
 CONFIG := signoff/rolda.toml
 CORNER ?= tt
 BENCHES := func thd noise step loop wake enable supply offset powerup
+CROSSING_BENCHES := func thd step loop wake enable supply powerup
 PYTHON ?= python3
+DRAWN := rolda_ota rolda_cmfb
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all benches test pytest signoff clean
+.PHONY: all benches gds rules pictures crossings test pytest signoff clean
 
 all: benches
 
@@ -13,7 +17,30 @@ benches:
 	done
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/rolda.sim.$$bench/spec/table.md; done | sort -u
 
-test: pytest signoff
+gds: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 \
+		|| { tail -n 20 $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -n 20 build/gds/$*.log; exit 1; }
+	$(PYTHON) layout/extblock.py $@
+
+rules: gds
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
+# outside CI: the layout pictures in doc/
+pictures: gds
+	for cell in $(DRAWN); do $(PYTHON) layout/picture.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
+
+# outside CI: every crossing of supply, temperature and passives, written to doc/
+crossings: gds
+	@mkdir -p build
+	signoff sim crossings/rolda_crossings.toml $(CROSSING_BENCHES) --samples 0 -j 6 \
+		--out build/crossings | tee build/crossings.log; status=$${PIPESTATUS[0]}; \
+	$(PYTHON) crossings/table.py build/crossings/spec/values.csv doc/crossings.rst && exit $$status
+
+test: gds rules pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

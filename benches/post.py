@@ -119,12 +119,12 @@ SOURCES = {"xsfp": ("nmos", "foldp"), "xsfn": ("nmos", "foldn"), "xscp": ("nmos"
            "xln": ("pmos", "ln")}
 
 
-def saturation_margin(data, dut, t, after):
+def saturation_margin(data, dut, copy, t, after):
     """Least drain-source voltage beyond saturation among the first-stage sources."""
     vdd = supply()
     least = math.inf
     for device, (kind, node) in SOURCES.items():
-        vdss = np.abs(data[f"v(@n.{dut}.xcore.xota.{device}.nsg13_hv_{kind}[vdss])"])
+        vdss = np.abs(data[f"v(@n.{copy}.{device}.nsg13_hv_{kind}[vdss])"])
         v = data[f"v({dut}.xcore.xota.{node})"]
         vds = v if kind == "nmos" else vdd - v
         least = min(least, float(np.min((vds - vdss)[t >= after])))
@@ -145,7 +145,7 @@ def wake():
         outputs = [data[f"v(out{side}{case})"] for side in "pn"]
         settling[label] = max(settle.settling_time(t, y, edge, BAND_V) for y in outputs)
         excursions[label] = max(excursion(t, y, edge, common) for y in outputs)
-        margins[label] = saturation_margin(data, f"xdut{case}", t, ota_on)
+        margins[label] = saturation_margin(data, f"xdut{case}", f"xc{case}", t, ota_on)
 
     tau = max(settle.time_constant(t, data["v(xdut0.xcore.vbnc)"], casc_on),
               settle.time_constant(t, data["v(xdut0.xcore.vbpc)"], casc_on))

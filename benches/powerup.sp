@@ -19,7 +19,9 @@ xln outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save v(outp) v(outn) v(vocm) v(xdut.xcore.ota_on)
-tran 5n 20u 0 5n
+* steps of 1 ns at most, because longer ones stopped with timestep too small while the
+* ramp crosses the sequencer thresholds (ibias named) with the core extracted
+tran 5n 20u 0 1n
 let cm = (v(outp) + v(outn))/2
 let dm = v(outp) - v(outn)
 meas tran cm_end avg cm from=19u to=20u

@@ -40,8 +40,15 @@ xldn outn vbpo vdd vdd sg13_hv_pmos w=150u l=1u ng=25
 * miller compensation, rz near (1 + cl/cc)/gm2
 xrzp o1p zp vss rppd w=2u l=6u b=0
 xrzn o1n zn vss rppd w=2u l=6u b=0
-xccp zp outp cap_cmim w=36.5u l=36.5u
-xccn zn outn cap_cmim w=36.5u l=36.5u
+* four units a side in the layout (30 um at most per unit), same area as 36.5u x 36.5u
+xccp1 zp outp cap_cmim w=17.2u l=19.36u
+xccp2 zp outp cap_cmim w=17.2u l=19.36u
+xccp3 zp outp cap_cmim w=17.2u l=19.36u
+xccp4 zp outp cap_cmim w=17.2u l=19.36u
+xccn1 zn outn cap_cmim w=17.2u l=19.36u
+xccn2 zn outn cap_cmim w=17.2u l=19.36u
+xccn3 zn outn cap_cmim w=17.2u l=19.36u
+xccn4 zn outn cap_cmim w=17.2u l=19.36u
 
 * o1 hold at the driver's quiescent gate voltage until ota_on
 xhp o1p ota_onb vo1_rep vss sg13_hv_nmos w=4u l=0.45u
