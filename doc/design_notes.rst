@@ -183,3 +183,109 @@ ngspice's optran with no dc iteration and no gmin stepping, the supplies ramped 
 operating point. The phase margins are those of the earlier runs (72.2 and 66.2
 degrees at ff_hot, from `signoff sim signoff/rolda.toml loop --corner ff_hot`,
 schematic), and the noise figures did not move.
+
+Miller capacitor larger than one cap_cmim
+-----------------------------------------
+
+The schematic's Miller capacitor of 36.5 um by 36.5 um is above the largest cap_cmim
+that the kit's generator draws (30 um a side). Each side is drawn as four units of
+17.2 um by 19.36 um in parallel, the same area, and the schematic lists the four units
+so that lvs compares them one by one.
+
+Output common mode lost to the sink and diode geometry
+------------------------------------------------------
+
+The first drawing changed two geometries that the common-mode loop depends on. The
+fixed sink part became 4 whole units (w = 16 um) so that it shared the 4 um fingers of
+the vcmfb part, and the error amplifier's diode loads became two stacks a side of half
+width (w = 2 um), so that they could be drawn in common centroid. With both changes
+the output common mode read 62.8 to 86.3 mV from vocm (powerup, `signoff run
+signoff/rolda.toml`, both cells extracted) and 79.7 mV at tt on the schematic, against
+20 mV. The degenerated error pair has about 33 uS, so the 7 uA less that the vcmfb
+sinks had to carry took about 80 mV at its input. With the fixed part back at 3.25
+units the 2 um diodes still gave
+10.4 mV at tt and 33.5 mV at ss_cold (schematic), because a 2 um finger does not
+mirror into the 4 um sink fingers in the same ratio at every corner. Stacks of 4 um by
+4 um, the same ratio at the sink width, gave 24 to 51 mV.
+
+The fixed part is drawn with 3.25 um fingers in the same common-centroid row as the
+vcmfb units, its bottom edge level with theirs, as in the schematic. Each diode load is
+one sink unit (w = 4 um, l = 2 um) under a 3.4 um cascode, placed between dummies
+and mirrored about the centre of the cell, so the diode loads are symmetric but not in
+common centroid; the error pair above them is. The output common mode is then 2.5,
+5.7 and 2.1 mV from vocm at tt, ss_cold and ff_hot (powerup, both cells extracted).
+
+Magic never finished extracting rolda_cmfb
+------------------------------------------
+
+The first extraction of rolda_cmfb stopped after the three-minute time-out of
+`signoff extract`. Magic's .ext file held two coupling capacitances of value inf,
+between the gates of the reference-side diodes and the drains of their cascodes, and
+ext2spice never got past them. Both nets were meant to be one (dref): a metal2 stub
+ended 30 nm short of each diode's gate bar, so the gates were left on a net of their
+own. Why Magic gave that net an infinite coupling was not found. With the stubs
+extended the .ext file holds no inf and the cell extracts in about a second.
+
+Rule errors in the first rolda_cmfb drawing
+-------------------------------------------
+
+The kit's deck found six kinds of error, each mended in the layout script:
+
+- Gat.b: the diodes' gate ends came 0.1 um from the cascodes' gate ends above them.
+  The cascode row was moved up 0.1 um.
+- NW.e1: the well tie of the error pair ended 0.3 um inside the NWell, and a
+  thick-oxide tie needs 0.62 um. The tie was shortened at both ends.
+- EXTB.b: the EXTBlock of the ten degeneration segments, each grown 0.18 um around
+  its poly at a 1 um pitch, left 0.14 um gaps. layout/extblock.py now fills gaps under
+  the 0.31 um EXTBlock space.
+- M2.d and V2.c1: the generators' gate pads and resistor heads carry small metal2
+  squares, under the 0.144 um2 area, and some via2 landed at their edge. The pads were
+  grown away from their devices.
+
+Powerup testbench stopped at tt with the cells extracted
+--------------------------------------------------------
+
+With both cells extracted the powerup testbench stopped at tt with "timestep too
+small" at 5.7 us, naming ibias again, while the supply ramp passed the sequencer's
+thresholds. The schematic and the other corners completed. The largest step was cut
+from 5 ns to 2 ns, and all three corners then completed with the output common mode
+2.5, 5.7 and 2.1 mV from vocm (`signoff sim signoff/rolda.toml powerup`, extracted).
+At the crossing of ff, 3.6 V and -40 C (`make crossings`) it stopped again, at 3.0 us,
+and with steps of 1 ns at most it completed there with 7.9 mV.
+
+The loop testbench failed at the same crossing: its operating point, taken by optran
+in 10 ns steps, stopped with timestep too small. With 5 ns steps it completed, with
+phase margins of 76.9 degrees (differential) and 68.8 degrees (common mode).
+
+Saturation margin needs named devices
+-------------------------------------
+
+The wake testbench read vdss from the OTA's own devices by name, and an extracted
+netlist has one device a finger with names of Magic's choosing, so the first extracted
+run gave no value for wake, cascode_filter and wake_saturation. The testbench now
+drives a copy of each first-stage source from the amplifier's own gate and drain
+voltages through unity-gain controlled sources and reads vdss there. On the
+schematic the copies give the same margin as the devices themselves (61.0 mV against
+61 mV at tt).
+
+Extracted figures against the schematic
+---------------------------------------
+
+With both cells extracted, most rows moved by under 2% (THD, dynamic range, wake,
+cascode filter, supply current). Three moved by more, and each was traced with
+`signoff sim` on a copy of the extracted amplifier with the wiring capacitance of
+chosen nets removed:
+
+- The common-mode phase margin at ff_hot fell from 66.2 to 64.8 degrees. The vcmfb
+  net carries 45.7 fF of wiring, mostly its metal3 line along the 72 um sink row
+  beside the ngate line, and lowers the pole of the vcmfb mirror. Without it the
+  margin reads 66.4 degrees.
+- The step settling moved from 55.6 to 60.2 ns at tt and from 55.4 to 48.5 ns at
+  ff_hot. The time is set by the last ripple of the tail crossing the 0.5 mV band, so
+  it moves both ways. The fold and tail nets (48, 47 and 68 fF) account for 3 ns at
+  ff_hot (51.5 ns without them) and move tt the other way (62.2 ns without them). The
+  o1, zp, zn, output and gate-line nets move it by under 0.5 ns. The rest was not
+  traced to one net.
+- The least saturation margin after ota_on fell from 39 to 25 mV at ss_cold and from
+  61 to 49 mV at tt. It is read during the hand-over at ota_on, whose excursion also
+  grew (wake_excursion, still open), and was not traced further.

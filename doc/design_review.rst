@@ -111,10 +111,11 @@ Second review
    * - 3
      - Most rows are never run with the extracted core.
      - serious
-     - Not built yet: the core is not drawn. The rolda_ota configuration is to carry
-       project rows running thd, noise, step, wake and supply on the whole macro with both
-       drawn cells extracted, at every corner and to the same limits.
-     - Listed in signoff/pending.
+     - rolda_ota and rolda_cmfb are drawn, and signoff/rolda.toml gives both their
+       layout, so every row of the macro (thd with its mismatch run, noise, step, loop,
+       wake, supply and the rest) runs with both cells extracted at every corner, to the
+       same limits.
+     - ``signoff run signoff/rolda.toml``, every row, extracted core.
    * - 4
      - The model-agreement row would pass a model whose THD is far too optimistic.
      - serious
@@ -122,3 +123,99 @@ Second review
        model's THD and the transistors', with tests of a model 10 dB better and 10 dB
        worse.
      - Listed in signoff/pending.
+
+Review of the first cut
+-----------------------
+
+The first cut was measured in its sign-off run, at the corner crossings and by second
+methods for THD, settling, noise, loop gain and supply current, and a proposed change
+to the wake hand-over (first-stage sources and the vcmfb line started at casc_on) was
+reviewed with it. The proposal was dropped. Findings 10 to 15 are conditions of the
+planned revision of the hand-over in the architecture ("Hand-over, planned revision"),
+which waits for the drawn core and the model, so the wake and enable excursions stay
+open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - ss_cold, sources started while the cascode gates ramp: if the NMOS cascodes
+       conduct first, 120 uA must leave vo1_rep, which the replica and the hold mirror
+       supply only 45 uA of, and the shorted outputs rise at about 19 V/us.
+     - blocker (proposal)
+     - Proposal dropped. The revision needs an o1 hold that sources and sinks 150 uA
+       with under 20 mV of error.
+     - ``wake``: ``excursion_mv`` from the enable edge (row ``wake_excursion``, open).
+   * - 11
+     - The vcmfb line connected at a hand-over edge takes about 30 ns to charge from the
+       10 uA diode, and the hold mirror on the same line stops meanwhile, moving the
+       output common mode about 7.5 mV for each microampere it had drawn.
+     - serious
+     - In the revision no gate line charges at a hand-over edge.
+     - ``wake`` (row ``wake_excursion``, open).
+   * - 12
+     - en low for 30 or 80 ns: o1 steps from about 1 V to vss while the drivers and
+       loads are cut, so each output steps by 0.4 to 0.5 V through Cc.
+     - serious
+     - In the revision power-down runs in the reverse order of wake.
+     - ``enable``: ``excursion_mv`` after each low pulse (row ``enable_excursion``,
+       open).
+   * - 13
+     - Proposal at ss_cold: first-stage sources started before the cascodes conduct
+       face half their current, and the folding node and load sources sit near 0 V across
+       them for about 0.3 us.
+     - serious
+     - The sources keep starting at ota_on into settled cascodes. The revision holds the
+       internal nodes near their operating voltages.
+     - ``wake``: ``sat_margin_mv`` (row ``wake_saturation``).
+   * - 14
+     - A 100 us supply ramp with en tied high: no falling en sets the off latch, so
+       ota_on follows once the logic works near 1.6 V, and at ss_cold the outputs follow
+       vdd up.
+     - minor
+     - The revision adds a power-on detector under 0.2 uA that holds the off latch. Today
+       the macro still ends at its operating point.
+     - ``powerup``: ``cm_error_mv`` (row ``powerup_common_mode``). The sequence order
+       during the ramp has no row yet (design notes, "Sequence order during a supply
+       ramp").
+   * - 15
+     - ss_cold wake: the cascode-load sources fall to -0.8 V after casc_on, because the
+       loads are off and the PMOS cascodes cut off, so the load device sees 3.8 V and
+       the node must charge 3 V at ota_on.
+     - serious
+     - The revision holds the internal nodes near their operating voltages.
+     - ``wake``, with the range of every internal node of the amplifier, in the revision.
+   * - 16
+     - An ASCII rawfile cut 7 bytes from its end loses the last value's exponent and
+       was read without error, an order of magnitude off.
+     - minor
+     - The reader requires the newline of every value line, so a cut last line is a
+       truncation.
+     - ``tests/test_rawfile.py``, case ``truncated_last_value.raw``.
+   * - 17
+     - The disabled supply figure is mostly the simulator's shunt: 1.2 nA at tt with
+       rshunt = 1e12 on about 300 nodes against 0.03 nA without it.
+     - minor
+     - The README says that about 1 nA of the disabled current is rshunt. The margin to
+       the 1 uA limit is over 200 times either way.
+     - ``supply``: ``idd_off_ua`` (row ``idd_disabled``).
+   * - 18
+     - The common-mode path through the gain network is positive feedback: a rise of
+       the outputs raises the summing nodes, the single PMOS tail loses current, o1
+       falls and the outputs rise further. The error amplifier's loop dominates it.
+     - minor
+     - None needed while the error amplifier dominates. The loop testbench reports the
+       common-mode loop gain at 1 Hz, so a weakening shows.
+     - ``loop``: ``lf_gain_cm_db`` (reported row ``cm_loop_gain_lf``) at every corner.
+
+Checked and holding in the first cut: THD at tt is a property of the circuit (-108.5 dB
+with backward Euler, trapezoidal and second-order gear integration at 5, 1 and 0.5 ns
+steps, 11.5 dB higher at 200 kHz and 14 dB lower at half amplitude), settling (53.6 to
+55.6 ns by every method), noise (48.5 uV, of which the gain network gives 25.1 uV),
+both phase margins at a second break point, and the enabled current (0.817 mA).

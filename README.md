@@ -2,8 +2,8 @@
 
 ROLDA is a fully differential, inverting unity-gain ADC driver macro for 3.3 V
 microcontrollers on IHP SG13G2, built from sg13_hv MOS, rppd resistors and cap_cmim
-capacitors. It runs from 3.0 to 3.6 V over -40 to 85 C on about 0.82 mA (schematic,
-supply testbench at tt, see Results) and drives 3.0 Vpp differential into 2 pF per
+capacitors. It runs from 3.0 to 3.6 V over -40 to 85 C on about 0.82 mA (extracted
+core, supply testbench at tt, see Results) and drives 3.0 Vpp differential into 2 pF per
 side. A power-down pin stops every bias current and shorts the outputs together. On
 wake a sequencer raises the bias in a fixed order and releases the cascode gates
 through an rppd and cap_cmim low-pass, so the amplifier's sources start at their
@@ -43,47 +43,80 @@ in, and 10 kOhm back, on each side.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire
-loads), from the run `signoff run signoff/rolda.toml` on these sources (its figures are
-in build/signoff/rolda/spec/values.csv), at the corner named. `make`, or
-`signoff sim signoff/rolda.toml BENCH --corner CORNER`, reruns one testbench. Nothing
-is extracted yet. Rows marked open miss their limit and are listed in `signoff/pending`.
+The amplifier (rolda_ota) and its error amplifier (rolda_cmfb) are drawn, and every
+figure marked extracted comes from the run `signoff run signoff/rolda.toml` with both
+cells extracted by Magic (wiring capacitance only) and the other blocks simulated from
+their schematics. Its figures are in build/signoff/rolda/spec/values.csv, at the
+corner named. The schematic figures are from the same command before the cells were
+drawn. `make`, or `signoff sim signoff/rolda.toml BENCH --corner CORNER`, reruns one
+testbench. Rows marked open miss their limit and are listed in `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | testbench |
-|---|---|---|---|---|---|
-| differential gain (V/V) | -1.03 to -0.97 | -0.9994 | -1.0077 | -0.9896 | func |
-| THD at 3.0 Vpp, 50 kHz (dB) | -74 at most | -108.5 | -110.9 | -105.4 | thd |
-| THD, 10 mismatch samples at tt, worst (dB) | -74 at most | -107.2 | | | thd |
-| dynamic range, 10 Hz to 1 MHz (dB) | 82 at least | 86.8 | 87.8 | 86.1 | noise |
-| output noise (uV rms) | | 48.5 | 43.1 | 52.3 | noise |
-| settling of a 1.5 V step to 0.5 mV (ns) | 250 at most | 55.6 | 65.8 | 55.4 | step |
-| differential phase margin (deg) | 55 at least | 76.1 | 80.6 | 72.2 | loop |
-| common-mode phase margin (deg) | 55 at least | 71.7 | 75.9 | 66.2 | loop |
-| wake to 0.5 mV (us) | 5 at most | 2.47 | 3.04 | 2.17 | wake |
-| cascode filter time constant (us) | 0.6 at most | 0.418 | 0.462 | 0.372 | wake |
-| least saturation margin of the OTA sources after ota_on (mV) | 0 at least | 61 | 39 | 53 | wake |
-| output excursion on wake (mV), open | 100 at most | 299 | 314 | 453 | wake |
-| output excursion after short en pulses (mV), open | 100 at most | 405 | 433 | 382 | enable |
-| settling after short en pulses to 0.5 mV (us) | 5 at most | 2.45 | 3.14 | 2.16 | enable |
-| output common mode after a 10 us supply ramp, error (mV) | 20 at most | 2.5 | 5.6 | 2.0 | powerup |
-| enabled supply current (mA) | 1.0 at most (tt) | 0.817 | 0.807 | 0.827 | supply |
-| disabled supply current (uA) | 1 at most | 0.0012 | 0.0011 | 0.0044 | supply |
-| input offset, sigma of 10 samples (mV) | reported | 3.23 | | | offset |
+| row | limit | view | tt | ss_cold | ff_hot | testbench |
+|---|---|---|---|---|---|---|
+| differential gain (V/V) | -1.03 to -0.97 | extracted | -0.9994 | -1.0077 | -0.9896 | func |
+| THD at 3.0 Vpp, 50 kHz (dB) | -74 at most | extracted | -108.4 | -110.9 | -105.3 | thd |
+| | | schematic | -108.5 | -110.9 | -105.4 | |
+| THD, 10 mismatch samples at tt, worst (dB) | -74 at most | extracted | -107.1 | | | thd |
+| dynamic range, 10 Hz to 1 MHz (dB) | 82 at least | extracted | 86.8 | 87.9 | 86.2 | noise |
+| settling of a 1.5 V step to 0.5 mV (ns) | 250 at most | extracted | 60.2 | 69.3 | 48.5 | step |
+| | | schematic | 55.6 | 65.8 | 55.4 | |
+| differential phase margin (deg) | 55 at least | extracted | 77.3 | 82.0 | 73.4 | loop |
+| | | schematic | 76.1 | 80.6 | 72.2 | |
+| common-mode phase margin (deg) | 55 at least | extracted | 70.4 | 74.8 | 64.8 | loop |
+| | | schematic | 71.7 | 75.9 | 66.2 | |
+| common-mode loop gain at 1 Hz (dB) | reported | extracted | 76.2 | 75.4 | 75.0 | loop |
+| wake to 0.5 mV (us) | 5 at most | extracted | 2.45 | 3.09 | 2.16 | wake |
+| cascode filter time constant (us) | 0.6 at most | extracted | 0.415 | 0.459 | 0.369 | wake |
+| least saturation margin of the OTA sources after ota_on (mV) | 0 at least | extracted | 49 | 25 | 49 | wake |
+| | | schematic | 61 | 39 | 53 | |
+| output excursion on wake (mV), open | 100 at most | extracted | 400 | 324 | 541 | wake |
+| | | schematic | 299 | 314 | 453 | |
+| output excursion after short en pulses (mV), open | 100 at most | extracted | 407 | 436 | 484 | enable |
+| settling after short en pulses to 0.5 mV (us) | 5 at most | extracted | 2.44 | 3.15 | 2.15 | enable |
+| output common mode after a 10 us supply ramp, error (mV) | 20 at most | extracted | 2.5 | 5.7 | 2.1 | powerup |
+| enabled supply current (mA) | 1.0 at most (tt) | extracted | 0.817 | | | supply |
+| disabled supply current (uA) | 1 at most | extracted | 0.0025 | 0.0022 | 0.0052 | supply |
+| input offset, sigma of 10 samples (mV) | reported | extracted | 3.23 | | | offset |
+
+The disabled current includes about 1 nA that flows through the simulator's rshunt
+(1e12 Ohm from every node to ground, set in the configuration to help convergence),
+so the macro's own leakage is smaller than the figure.
+
+The drawn cells, each a Magic Tcl script in `layout/` built into build/gds by
+`make gds`, pass the kit's DRC and LVS (`signoff run signoff/rolda_ota.toml` and
+`signoff run signoff/rolda_cmfb.toml`), which also print their areas and the phase
+margin of the loop that each one closes.
+
+| cell | size (um) | area (um2) | layout |
+|---|---|---|---|
+| rolda_ota | 75.80 x 98.59 | 7473 | [doc/rolda_ota_layout.png](doc/rolda_ota_layout.png) |
+| rolda_cmfb | 20.74 x 47.13 | 977 | [doc/rolda_cmfb_layout.png](doc/rolda_cmfb_layout.png) |
+
+The core is 8450 um2. The input pair, the folding sinks and the error pair are in
+common centroid with dummies at both ends. The error amplifier's diode loads are one
+sink unit a side between dummies, because halving them broke their ratio to the sinks
+(see the design notes). `layout/rules.py` checks LU.b and the wide-line spacing rules
+on both cells. The corner crossings of supply, temperature and passives are in
+`doc/crossings.rst`.
 
 ## Set-up
 
 ```
-make          # the main testbenches at tt, with their table of results
-make test     # pytest, then signoff run on every configuration in signoff/
+make            # the main testbenches at tt, with their table of results
+make gds        # the drawn cells, from layout/*.tcl into build/gds
+make test       # GDS, the layout rule script, pytest, then signoff run on every configuration
+make crossings  # every testbench at the corner crossings, written to doc/crossings.rst
+make pictures   # the layout pictures in doc/
 ```
 
 The project needs `signoff`, the sign-off tool installed on the build machines, as
-well as ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and scipy,
-and pytest. Only a final line of `SIGNOFF PASS` from `signoff run` means the design is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in
-`signoff/pending`.
+well as ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy,
+scipy and the klayout module, and pytest. Only a final line of `SIGNOFF PASS` from
+`signoff run` means the design is signed off. `SIGNOFF OPEN` means that everything
+that failed is on the open list in `signoff/pending`.
 
 ## Documents
 
 - `doc/design_review.rst`: the findings of the plan's reviews, with their fixes and tests.
 - `doc/design_notes.rst`: the design failures met, with cause and fix.
+- `doc/crossings.rst`: every testbench at the crossings of supply, temperature and passives.
