@@ -84,31 +84,31 @@ are simulated from their extracted layouts (wiring capacitance only).
      - -105.5
    * - settling
      - 250 at most ns
-     - 73.87
-     - 49.19
-     - 47.49
-     - 49.25
-     - 71.49
-     - 57.92
-     - 62.12
+     - 73.9
+     - 49.2
+     - 47.51
+     - 49.29
+     - 71.51
+     - 57.96
+     - 62.16
    * - pm_differential
      - 55 at least deg
      - 77.59
-     - 73.29
-     - 76.85
+     - 73.3
+     - 76.86
      - 76.35
-     - 78.23
+     - 78.24
      - 78.98
      - 76.08
    * - pm_common_mode
      - 55 at least deg
-     - 71.45
-     - 64.74
-     - 68.82
-     - 68.64
-     - 71.6
-     - 71.91
-     - 68.77
+     - 71.62
+     - 64.98
+     - 69.01
+     - 68.83
+     - 71.76
+     - 72.06
+     - 68.97
    * - cm_loop_gain_lf
      - reported dB
      - 75.31
@@ -120,13 +120,13 @@ are simulated from their extracted layouts (wiring capacitance only).
      - 75.14
    * - wake
      - 5 at most us
-     - 3.06
-     - 2.204
-     - 1.919
-     - 1.945
-     - 3.028
-     - 2.547
-     - 2.383
+     - 3.062
+     - 2.206
+     - 1.921
+     - 1.947
+     - 3.03
+     - 2.548
+     - 2.385
    * - cascode_filter
      - 0.6 at most us
      - 0.5101
@@ -138,49 +138,49 @@ are simulated from their extracted layouts (wiring capacitance only).
      - 0.4408
    * - wake_excursion
      - 100 at most mV
-     - 548.3 (missed)
-     - 506.3 (missed)
-     - 321.7 (missed)
+     - 547.9 (missed)
+     - 506.2 (missed)
+     - 320.9 (missed)
      - 479.6 (missed)
-     - 518.9 (missed)
-     - 343.9 (missed)
-     - 495.8 (missed)
+     - 518.6 (missed)
+     - 344 (missed)
+     - 495.3 (missed)
    * - wake_saturation
      - 0 at least mV
-     - 44.07
-     - 54.02
-     - 36.36
-     - 22.71
-     - 59.55
-     - 29.62
-     - 51.8
+     - 44.02
+     - 54.05
+     - 36.73
+     - 22.86
+     - 59.58
+     - 29.81
+     - 51.99
    * - enable_excursion
      - 100 at most mV
-     - 526.3 (missed)
-     - 441.6 (missed)
-     - 384.8 (missed)
+     - 525.8 (missed)
+     - 441.2 (missed)
+     - 385 (missed)
      - 503.8 (missed)
-     - 463.3 (missed)
-     - 419.8 (missed)
-     - 466.2 (missed)
+     - 462.9 (missed)
+     - 420 (missed)
+     - 465.5 (missed)
    * - enable_settling
      - 5 at most us
-     - 3.053
-     - 2.2
-     - 2.122
-     - 2.163
-     - 3.023
-     - 2.808
-     - 2.377
+     - 3.054
+     - 2.201
+     - 2.116
+     - 2.157
+     - 3.024
+     - 2.802
+     - 2.378
    * - enable_short_high
      - 0.5 at most V
      - 0.001749
-     - 0.001718
+     - 0.001719
      - 0.002193
-     - 0.001876
+     - 0.001877
      - 0.001868
-     - 0.001859
-     - 0.0017
+     - 0.00186
+     - 0.001701
    * - idd_disabled
      - 1 at most uA
      - 0.002595
@@ -212,17 +212,17 @@ are simulated from their extracted layouts (wiring capacitance only).
 Misses
 ------
 
-- wake_excursion at ss_3v0_hot: 548.3 mV, limit 100 at most
-- wake_excursion at ff_3v0_hot: 506.3 mV, limit 100 at most
-- wake_excursion at ff_3v6_cold: 321.7 mV, limit 100 at most
+- wake_excursion at ss_3v0_hot: 547.9 mV, limit 100 at most
+- wake_excursion at ff_3v0_hot: 506.2 mV, limit 100 at most
+- wake_excursion at ff_3v6_cold: 320.9 mV, limit 100 at most
 - wake_excursion at ss_3v0_cold_bcs: 479.6 mV, limit 100 at most
-- wake_excursion at ff_3v6_hot_wcs: 518.9 mV, limit 100 at most
-- wake_excursion at sf_3v0_cold: 343.9 mV, limit 100 at most
-- wake_excursion at fs_3v6_hot: 495.8 mV, limit 100 at most
-- enable_excursion at ss_3v0_hot: 526.3 mV, limit 100 at most
-- enable_excursion at ff_3v0_hot: 441.6 mV, limit 100 at most
-- enable_excursion at ff_3v6_cold: 384.8 mV, limit 100 at most
+- wake_excursion at ff_3v6_hot_wcs: 518.6 mV, limit 100 at most
+- wake_excursion at sf_3v0_cold: 344 mV, limit 100 at most
+- wake_excursion at fs_3v6_hot: 495.3 mV, limit 100 at most
+- enable_excursion at ss_3v0_hot: 525.8 mV, limit 100 at most
+- enable_excursion at ff_3v0_hot: 441.2 mV, limit 100 at most
+- enable_excursion at ff_3v6_cold: 385 mV, limit 100 at most
 - enable_excursion at ss_3v0_cold_bcs: 503.8 mV, limit 100 at most
-- enable_excursion at ff_3v6_hot_wcs: 463.3 mV, limit 100 at most
-- enable_excursion at sf_3v0_cold: 419.8 mV, limit 100 at most
-- enable_excursion at fs_3v6_hot: 466.2 mV, limit 100 at most
+- enable_excursion at ff_3v6_hot_wcs: 462.9 mV, limit 100 at most
+- enable_excursion at sf_3v0_cold: 420 mV, limit 100 at most
+- enable_excursion at fs_3v6_hot: 465.5 mV, limit 100 at most

@@ -277,11 +277,15 @@ cascode filter, supply current). Three moved by more, and each was traced with
 chosen nets removed:
 
 - The common-mode phase margin at ff_hot fell from 66.2 to 64.8 degrees. The vcmfb
-  net carries 45.7 fF of wiring, mostly its metal3 line along the 72 um sink row
-  beside the ngate line, and lowers the pole of the vcmfb mirror. Without it the
-  margin reads 66.4 degrees.
-- The step settling moved from 55.6 to 60.2 ns at tt and from 55.4 to 48.5 ns at
-  ff_hot. The time is set by the last ripple of the tail crossing the 0.5 mV band, so
+  net carried 45.7 fF of wiring, 11.5 fF of it to the ngate line that ran beside it
+  0.3 um away along the whole 72 um sink row, and lowers the pole of the vcmfb mirror.
+  Without it the margin reads 66.4 degrees. Both lines were cut to the length of
+  their taps and set 0.8 um apart, which leaves 37.1 fF on vcmfb (26.1 fF of it to vss)
+  and the margin at 65.0 degrees (`signoff run signoff/rolda.toml`), and 64.98
+  degrees at ff, 3.0 V, 85 C (`make crossings`).
+- The step settling moved from 55.6 to 60.3 ns at tt and from 55.4 to 48.5 ns at
+  ff_hot (60.2 and 48.5 ns before the gate lines were shortened, when the nets below
+  were traced). The time is set by the last ripple of the tail crossing the 0.5 mV band, so
   it moves both ways. The fold and tail nets (48, 47 and 68 fF) account for 3 ns at
   ff_hot (51.5 ns without them) and move tt the other way (62.2 ns without them). The
   o1, zp, zn, output and gate-line nets move it by under 0.5 ns. The rest was not

@@ -148,7 +148,7 @@ foreach s {-1 1} {
 set snk_order {d cp cn cn cp fp fn fn fp cp cn cn cp d}
 set snk_pitch 5.3
 set y_ngate 10.25
-set y_vcmfb 10.85
+set y_vcmfb 11.35
 set y_foldp 8.45
 set y_foldn 6.55
 for {set i 0} {$i < 14} {incr i} {
@@ -180,8 +180,9 @@ for {set i 0} {$i < 14} {incr i} {
 }
 rect metal3 -36 [expr {$y_foldp - 0.45}] 36 [expr {$y_foldp + 0.45}]
 rect metal3 -36 [expr {$y_foldn - 0.45}] 36 [expr {$y_foldn + 0.45}]
-rect metal3 -36 [expr {$y_ngate - 0.15}] 36 [expr {$y_ngate + 0.15}]
-rect metal3 -36 [expr {$y_vcmfb - 0.15}] 36 [expr {$y_vcmfb + 0.15}]
+# gate lines only as long as their taps, and 0.8 um apart, to keep vcmfb light
+rect metal3 -9.6 [expr {$y_ngate - 0.15}] 24.4 [expr {$y_ngate + 0.15}]
+rect metal3 -35 [expr {$y_vcmfb - 0.15}] 28.4 [expr {$y_vcmfb + 0.15}]
 port_label vcmfb metal3 -35 [expr {$y_vcmfb - 0.15}] -34 [expr {$y_vcmfb + 0.15}]
 
 # nmos cascodes

@@ -58,20 +58,20 @@ testbench. Rows marked open miss their limit and are listed in `signoff/pending`
 | | | schematic | -108.5 | -110.9 | -105.4 | |
 | THD, 10 mismatch samples at tt, worst (dB) | -74 at most | extracted | -107.1 | | | thd |
 | dynamic range, 10 Hz to 1 MHz (dB) | 82 at least | extracted | 86.8 | 87.9 | 86.2 | noise |
-| settling of a 1.5 V step to 0.5 mV (ns) | 250 at most | extracted | 60.2 | 69.3 | 48.5 | step |
+| settling of a 1.5 V step to 0.5 mV (ns) | 250 at most | extracted | 60.3 | 69.3 | 48.5 | step |
 | | | schematic | 55.6 | 65.8 | 55.4 | |
 | differential phase margin (deg) | 55 at least | extracted | 77.3 | 82.0 | 73.4 | loop |
 | | | schematic | 76.1 | 80.6 | 72.2 | |
-| common-mode phase margin (deg) | 55 at least | extracted | 70.4 | 74.8 | 64.8 | loop |
+| common-mode phase margin (deg) | 55 at least | extracted | 70.6 | 74.9 | 65.0 | loop |
 | | | schematic | 71.7 | 75.9 | 66.2 | |
 | common-mode loop gain at 1 Hz (dB) | reported | extracted | 76.2 | 75.4 | 75.0 | loop |
-| wake to 0.5 mV (us) | 5 at most | extracted | 2.45 | 3.09 | 2.16 | wake |
+| wake to 0.5 mV (us) | 5 at most | extracted | 2.46 | 3.09 | 2.16 | wake |
 | cascode filter time constant (us) | 0.6 at most | extracted | 0.415 | 0.459 | 0.369 | wake |
 | least saturation margin of the OTA sources after ota_on (mV) | 0 at least | extracted | 49 | 25 | 49 | wake |
 | | | schematic | 61 | 39 | 53 | |
 | output excursion on wake (mV), open | 100 at most | extracted | 400 | 324 | 541 | wake |
 | | | schematic | 299 | 314 | 453 | |
-| output excursion after short en pulses (mV), open | 100 at most | extracted | 407 | 436 | 484 | enable |
+| output excursion after short en pulses (mV), open | 100 at most | extracted | 406 | 436 | 484 | enable |
 | settling after short en pulses to 0.5 mV (us) | 5 at most | extracted | 2.44 | 3.15 | 2.15 | enable |
 | output common mode after a 10 us supply ramp, error (mV) | 20 at most | extracted | 2.5 | 5.7 | 2.1 | powerup |
 | enabled supply current (mA) | 1.0 at most (tt) | extracted | 0.817 | | | supply |
