@@ -293,3 +293,36 @@ chosen nets removed:
 - The least saturation margin after ota_on fell from 39 to 25 mV at ss_cold and from
   61 to 49 mV at tt. It is read during the hand-over at ota_on, whose excursion also
   grew (wake_excursion, still open), and was not traced further.
+
+Model output stage limited with a tanh
+--------------------------------------
+
+The first Verilog-A model held the second stage's gate voltage to its fitted range with
+u_max tanh(u / u_max) at u_max = 0.3 V. The tanh adds a cubic term of u^3 / (3 u_max^2),
+about 1.2 % of u at full scale, which is more than the whole curvature of the real
+stage (about 1.9 % of u). The limit was removed, and the fifth-order curve is used
+as fitted, over the swing of the dc sweep (about +-0.8 V a side).
+
+Second-stage fit with one load
+------------------------------
+
+Fitted to the differential half alone, the output node's parameters can trade against
+each other: on the test circuit of tests/test_model.py the fit reproduced the data to
+1e-16 and still returned go2 5 % high and co three times too large, because u and vo
+are tied by the one load. A second load, the common-mode half, removes that freedom
+on a synthetic circuit. On the extracted amplifier the common-mode half does not fit
+the same output node (7.7 % rms error against 1.4e-5 for the differential half at tt,
+model testbench), because the folded cascode's conductances differ between the two
+modes. The differential half alone is therefore used, and gm2 from the ac fit agrees
+with the dc sweep's slope to 0.1 %. The common-mode loop is fitted above 100 kHz only,
+where the error amplifier's transconductance is not hidden by that difference.
+
+Dc sweep at tight tolerance
+---------------------------
+
+The nonlinearity sweep was first run at reltol = 1e-7 to resolve the second stage's
+curvature. ngspice takes the sweep's first point through the powering-up transient
+(optran), and at that tolerance the transient ran for over ten minutes at tt. The sweep
+now runs at the configuration's reltol of 1e-4, because Newton's last step leaves an
+error far below the tolerance, and the model's THD agrees with the transistors' to
+within 1 dB at every corner (model testbench, `signoff sim signoff/rolda.toml model`).
