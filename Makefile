@@ -7,7 +7,7 @@ PYTHON ?= python3
 DRAWN := rolda_ota rolda_cmfb
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all benches gds rules pictures crossings test pytest signoff clean
+.PHONY: all benches gds rules pictures figures thd-record results crossings test pytest signoff clean xschem-netlist
 
 all: benches
 
@@ -33,12 +33,35 @@ rules: gds
 pictures: gds
 	for cell in $(DRAWN); do $(PYTHON) layout/picture.py build/gds/$$cell.gds doc/$${cell}_layout.png; done
 
+# outside CI: the datasheet curves in doc/, from the last sign-off run
+figures:
+	$(PYTHON) doc/figures.py build/signoff/rolda/spec doc
+
+# outside CI: the model's THD over amplitude and frequency at every corner, written to doc/
+thd-record:
+	set -o pipefail; signoff sim $(CONFIG) model --samples 0 -j 3 --out build/thd_record | tee build/thd_record.log
+	$(PYTHON) model/thd_record.py build/thd_record doc/thd_record
+
+# outside CI: the datasheet's results tables, from the last whole sign-off run
+results:
+	$(PYTHON) doc/results.py build/signoff doc/results.rst
+
 # outside CI: every crossing of supply, temperature and passives, written to doc/
 crossings: gds
 	@mkdir -p build
 	signoff sim crossings/rolda_crossings.toml $(CROSSING_BENCHES) --samples 0 -j 6 \
 		--out build/crossings | tee build/crossings.log; status=$${PIPESTATUS[0]}; \
 	$(PYTHON) crossings/table.py build/crossings/spec/values.csv doc/crossings.rst && exit $$status
+
+# the xschem top level as a netlist, with rolda written as a subcircuit
+# xschem is given its own HOME, because it crashes without one and writes into it
+xschem-netlist:
+	@mkdir -p build/xschem/home
+	@rm -f build/xschem/rolda.spice
+	HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' \
+		-o $(CURDIR)/build/xschem -N rolda.spice xschem/rolda.sch >build/xschem/xschem.log 2>&1
+	@test -s build/xschem/rolda.spice || { cat build/xschem/xschem.log; exit 1; }
+	@! grep -i -E 'not found|missing|error' build/xschem/xschem.log build/xschem/rolda.spice
 
 test: gds rules pytest signoff
 
