@@ -1,0 +1,361 @@
+ROLDA datasheet
+===============
+
+ROLDA is a fully differential ADC driver macro for 3.3 V microcontrollers on IHP
+SG13G2. It is an inverting stage of unity gain, built from sg13_hv MOS, rppd resistors
+and cap_cmim capacitors, that drives 3.0 Vpp differential into 2 pF per side with a
+THD of -74 dB or better at 50 kHz, on under 1 mA. A power-down pin stops every bias
+current and shorts the two outputs together, and on wake a sequencer raises the bias in
+a fixed order behind an RC-filtered cascode bias.
+
+Design
+------
+
+The amplifier (rolda_ota) is a folded cascode with a PMOS input pair and a class-A NMOS
+second stage with a PMOS current-source load, Miller-compensated with cap_cmim and a
+nulling rppd resistor per side. The gain network (rolda_gain) has 9 kOhm in series with
+the 1 kOhm source and 10 kOhm of feedback on each side, for a feedback factor of 0.5. A
+cap_cmim of about 0.25 pF across each feedback resistor cancels the pole that the input
+pair's capacitance makes at the summing node.
+
+Common-mode feedback senses the outputs through two 150 kOhm rppd resistors, each with
+about 0.3 pF in parallel (rolda_cmsense), into a degenerated PMOS error pair
+(rolda_cmfb) that compares vsense with vocm. Its diode loads are mirrored into the part
+of the folding sinks that vcmfb sets. The common-mode loop runs through both stages and
+is held to a crossover well below that of the differential loop, because the two loops
+share the output pole.
+
+::
+
+              Rin 9k                      Rf 10k (Cf 0.25p)
+   inp ──────/\/\/──┬───────────────────/\/\/──────────┐
+                    │ sumn   ┌──────────────────┐      │
+                    └────────┤- rolda_ota    +o ├──────┴──────┬── outp
+                    ┌────────┤+              -o ├──────┬──────│─┬ outn
+                    │ sump   └─┬──────┬───────┬─┘      │      │ │
+   inn ──────/\/\/──┴──────────│──────│───────│──/\/\/─┘   rolda_outsw (short in power-down)
+              Rin 9k           │      │       │   Rf 10k      │ │
+                   vbn vbp1 vbpo  vbnc vbpc   │ vcmfb     rolda_cmsense (2 x 150k || 0.3p)
+                    rolda_bias ┘ rolda_cbias  └ rolda_cmfb ◄── vsense, vocm
+   ibias ──► rolda_bias ◄── bias_on    rolda_cbias ◄── casc_on    ota_on ──► ota, cmfb, outsw
+   en ─────► rolda_seq ──► bias_on, casc_on, ota_on (and complements)
+
+The technique that sets the macro apart is its sequenced, RC-filtered cascode bias
+(rolda_cbias). Each cascode gate line is fed from the bias generator through an rppd
+resistor into a cap_cmim, a low-pass with a time constant under 0.6 us that keeps supply
+noise off the cascode gates. The same low-pass releases the gates only after the
+mirrors have settled, and the amplifier's current sources start only once the cascodes
+are up, so each source finds its drain at the cascode's operating point.
+
+The bias generator (rolda_bias) mirrors the 10 uA bench current into five 10 uA
+branches. The sequencer (rolda_seq) is a handful of hv CMOS gates with a Schmitt input,
+an off latch and two rppd and cap_cmim delays. The output switch (rolda_outsw) is a
+transmission gate of about 500 Ohm at 1.4 V.
+
+Pins
+----
+
+The macro is the subcircuit ``rolda``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V, and ground
+   * - inp, inn
+     - input
+     - differential input through the internal 9 kOhm resistors
+   * - outp, outn
+     - output
+     - differential output, outp - outn = -(inp - inn)
+   * - vocm
+     - input
+     - output common mode, a MOS gate
+   * - en
+     - input
+     - enable, active high, Schmitt input with CMOS levels referred to vdd
+   * - ibias
+     - input
+     - 10 uA bench current into the pin, which keeps flowing in power-down
+
+Operating conditions
+--------------------
+
+Every testbench of the macro runs it under the conditions below, except that of the
+sequencer, which runs rolda_seq alone. The figures are
+judged at the three corners of the second table, with 10 fixed-seed mismatch samples
+at tt where matching matters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - supply
+     - 3.0 to 3.6 V
+   * - temperature
+     - -40 to 85 C
+   * - vocm and input common mode
+     - 1.4 V
+   * - ibias
+     - 10 uA from a current source at vdd with 100 MOhm in parallel
+   * - input source
+     - 1 kOhm per side, 5 ns edges
+   * - en drive
+     - 0 V or vdd through 1 kOhm, 5 ns edges
+   * - load
+     - 2 pF cap_cmim (36.5 um by 36.5 um) from each output to ground
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 16 40
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - rppd and cap_cmim
+   * - tt
+     - tt
+     - 3.3 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 3.0 V
+     - -40 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 3.6 V
+     - 85 C
+     - bcs
+
+The crossings of supply, temperature and passives outside these three corners are
+covered in the corner crossings document.
+
+Electrical characteristics
+--------------------------
+
+The table below is generated from the sign-off run. Each row is a row of the
+specification or of the project, with its limit and its figure at each corner. The
+source column gives the view that was simulated. The extracted core means that
+rolda_ota and rolda_cmfb were extracted by Magic with their wiring capacitance, and
+every other block was simulated from its schematic with estimated wire loads. The
+sign-off tool labels every figure as schematic, so the view is taken from the cells
+that each testbench simulated. A mismatch row gives its worst sample or its statistic
+at tt. A row that reads not measured has no figure in the run, and an open row misses
+its limit and stands on the open list.
+
+.. include:: results.rst
+
+Curves
+------
+
+.. figure:: thd_record.png
+
+   THD of the Verilog-A model against output amplitude at 50 kHz and against frequency
+   at 3.0 Vpp differential, with the parameters that the model testbench fitted to the
+   extracted core at each corner (model view, ``make thd-record``).
+
+.. figure:: noise.png
+
+   Differential output noise density at each corner (noise testbench, extracted core,
+   ``signoff run signoff/rolda.toml``).
+
+.. figure:: step.png
+
+   Response to a 1.5 V differential output step and its settling into the 0.5 mV band
+   (step testbench, extracted core, ``signoff run signoff/rolda.toml``).
+
+.. figure:: loop_gain.png
+
+   Differential and common-mode loop gain at each corner (loop testbench, extracted core,
+   ``signoff run signoff/rolda.toml``).
+
+.. figure:: wake.png
+
+   Outputs and cascode gates during wake for the input case with the largest excursion
+   at each corner (wake testbench, extracted core, ``signoff run signoff/rolda.toml``).
+
+.. figure:: rolda_ota_layout.png
+
+   Layout of rolda_ota as checked for DRC and LVS by ``signoff run signoff/rolda_ota.toml``
+   (drawn view, ``make pictures``).
+
+.. figure:: rolda_cmfb_layout.png
+
+   Layout of rolda_cmfb as checked for DRC and LVS by ``signoff run signoff/rolda_cmfb.toml``
+   (drawn view, ``make pictures``).
+
+Power-down and wake
+-------------------
+
+The sequencer drives three controls, each with its complement. On a rising en they
+rise in the order below. The delays are set by rppd and cap_cmim, so they follow the
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 64
+
+   * - Control
+     - Rises
+     - Effect
+   * - bias_on
+     - at the en edge, once the off latch has cleared (t = 0)
+     - The bias mirrors start and settle in under 0.3 us. The cascode gates stay held
+       (vbnc at vss, vbpc at vdd) and the amplifier's first-stage sources stay off. The
+       error amplifier runs with its vcmfb line held at vss, and closes a common-mode
+       hold loop through the driver replica vo1_rep, at which o1p and o1n are held. The
+       second-stage loads rise behind a 100 kOhm, 0.1 us low-pass. The outputs stay
+       shorted near vocm.
+   * - casc_on
+     - t1, 0.35 to 0.9 us
+     - The cascode gates are released and rise through the low-pass.
+   * - ota_on
+     - t2, at least 3 time constants after t1, 1.2 to 2.8 us
+     - The first-stage sources start, the vcmfb line and the o1 hold are released, the
+       replica is switched off and the output short opens, all in one step.
+
+The outputs must settle within 5 us of the en edge (wake row). The wake testbench
+reports t1 and t2 at each corner beside its figures.
+
+Power-down is immediate. Any low level on en that the Schmitt input registers sets the
+off latch, and all three controls fall together. The bias is cut (ibias keeps flowing
+in its diode), the cascode and first-stage gate lines are tied to their rails, o1p and
+o1n are held at vss, the second-stage loads are tied off and the outputs are shorted
+together, near 1.4 V through the gain network. The off latch clears only when both
+delay capacitors read reset, so a short low pulse on en never restarts the sequence
+with the cascode gates still moving, and a high pulse shorter than t1 never starts the
+amplifier.
+
+With en tied to a supply that ramps up, casc_on rises together with bias_on, because
+the sequencer has no supply detector. The macro still ends at its operating point
+(powerup_common_mode row).
+
+The outputs move by more than the project's bound of 100 mV during wake and after short
+en pulses (wake_excursion and enable_excursion rows, open). Two events cause it. At
+bias_on the held o1 lags the second-stage loads, and at ota_on the vcmfb line takes
+about 30 ns to charge from the error amplifier's diode while the tail and loads are
+already on, so the output common mode dips and then overshoots. Power-down cuts every
+control at once, which steps o1 and kicks each output through the Miller capacitor.
+
+Verilog-A model
+---------------
+
+The model (rolda_ota_va, compiled by OpenVAF) stands for rolda_ota with its
+common-mode loop. It is placed in the kit's gain network and sense resistors and in the
+macro's estimated wire loads, so only the amplifier is modelled. It models the enabled
+state alone and has no supply, bias or enable pins.
+
+The differential input, with an input-referred noise source of white and flicker
+density added, drives a pair current of islew times tanh(gm1 vid / (2 islew)). That
+current is gm1 vid / 2 for small signals and is limited to the slew current. It passes
+through one pole at fold_hz and flows into o1p and, inverted, into o1n. Each o1 node is
+loaded by g1 and c1. The common-mode error, vsense less vocm, passes through one pole at
+cm_hz and draws gmc times that error from both o1 nodes. Each o1 node reaches its
+output through cc in series with rz and through cgd directly. Each output draws gm2
+times a fifth-order curve of its o1 voltage (u + a2 u^2 + a3 u^3 + a4 u^4 + a5 u^5), and
+is loaded by go2 to vocm and by co to ground.
+
+The model testbench extracts the parameters at each corner from the whole macro with
+the extracted core. The amplifier's output nets are opened through zero-volt sources so
+that its output current can be read, and every operating point is taken as the macro
+powers up. The steps are as follows:
+
+- gm2, go2, co, cc, rz and cgd are fitted to the differential half circuit at the
+  output node from 1 kHz to 100 MHz (ac analysis).
+- gm1, g1, c1 and fold_hz are fitted at the o1 node with the Miller network known.
+- gmc and cm_hz are fitted to the common-mode half from 100 kHz to 30 MHz.
+- The second-stage curve is fitted to a dc sweep of the differential input over
+  +-1.6 V in 80 mV steps, on both sides along the real load line.
+- islew is taken from the 20 to 80 % slope of a 1.5 V differential step after a wake,
+  and scaled once so that the model's step has the same slope.
+- The white and flicker noise are fitted to the transistors' output noise above that
+  of the gain network, from 10 Hz to 1 MHz.
+
+The model is then run through the unchanged thd testbench at the same corner. The
+model_thd row bounds the absolute difference between its THD and the transistors' at
+3 dB, so a model that is too optimistic fails as well as one that is too pessimistic. The
+step slope and the integrated output noise are compared as well, and the results
+table gives every parameter and comparison.
+
+The second-stage curve is fitted over about +-0.8 V a side, so the model holds up to
+3.2 Vpp differential and must not be used beyond it. The common-mode part is fitted
+above 100 kHz only, because below that the folded cascode's common-mode output
+conductance hides the error amplifier's transconductance. The model's common-mode
+behaviour below 100 kHz is therefore not fitted.
+
+Layout
+------
+
+rolda_ota and rolda_cmfb are drawn by Magic Tcl scripts. Their areas and the results of
+the kit's DRC and LVS in their own sign-off runs are in the results table. The input
+pair (ABBA), the folding sinks (the fixed and the vcmfb part in one row) and the error
+pair are placed in common centroid with a dummy at each end. Each Miller capacitor is
+drawn as four cap_cmim units in parallel, because it is larger than the biggest unit
+that the kit's generator draws. The error amplifier's diode loads are one sink unit a
+side between dummies, mirrored about the centre of the cell, and are not in common
+centroid (see Open items). A rule script of the project checks latch-up tie distance
+(LU.b) and the wide-line spacing rules on both cells.
+
+Reliability
+-----------
+
+The hv devices are rated for 3.3 V across the gate oxide. Above 3.3 V of supply the
+gates of the power-down switches and of the sequencer's logic see the full supply, up
+to 3.6 V at the top of the range. No device in the signal path sees more than about
+2.5 V in operation. During the present wake hand-over at ss_cold, the cascode-load
+sources fall to about -0.8 V after casc_on, so the load devices briefly see more than
+the supply from drain to source (design review, "Review of the first cut", finding 15).
+
+Untrimmed offset
+----------------
+
+The macro has no trim. The offset row of the results table gives the sigma of the
+input-referred offset over 10 fixed-seed mismatch samples at tt (offset testbench,
+extracted core). The closed-loop gain is -1, so the output offset equals the
+input-referred one. The offset is reported and not bound.
+
+Disabled current
+----------------
+
+The disabled current (idd_disabled row) includes the current through the simulator's
+rshunt, 1e12 Ohm from every node to ground, which the configuration sets for
+convergence, so the macro's own leakage is smaller than the figure. In the design review
+(finding 17, schematic, tt) the figure was 1.2 nA with rshunt and 0.03 nA without it, so
+rshunt carried about 97 % of it. The share has not been measured with the extracted
+core. The architecture budgets the leakage at under 0.15 uA at
+ff_hot, against the limit of 1 uA.
+
+Open items
+----------
+
+The open list (signoff/pending) holds these items:
+
+- The wake excursion (wake_excursion) misses the project's 100 mV bound at every
+  corner, with the figures in the results table. At ota_on the vcmfb sinks start about
+  30 ns after the tail and loads, and the output common mode dips and overshoots. Three
+  recorded attempts at the hand-over did not bring it under the bound (design notes,
+  "Wake and enable excursions still too large").
+- The excursion after short en pulses (enable_excursion) misses the same bound at every
+  corner, from the same hand-over at ota_on.
+- This datasheet, with its main curves (THD against amplitude and frequency, noise
+  density, step, loop gain and wake at every corner), is open until its tables and
+  curves come from a whole run that includes the model testbench.
+- The error amplifier's diode loads (cmfb_diode_centroid) are not in common centroid.
+  Split into half-width stacks they no longer mirror into the 4 um sink fingers in the
+  same ratio at every corner, which put the output common mode 10.4 mV (tt) and 33.5 mV
+  (ss_cold) off vocm (powerup testbench, schematic, design notes, "Output common mode
+  lost to the sink and diode geometry"). Common centroid needs two full units a side,
+  twice the error amplifier's current.
+
+A revision of the wake hand-over is planned in the architecture ("Hand-over, planned
+revision"), and the wake and enable rows stay open until it is made.
