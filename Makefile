@@ -46,6 +46,21 @@ thd-record:
 results:
 	$(PYTHON) doc/results.py build/signoff doc/results.rst
 
+# outside CI: the disabled current of the last sign-off run again without the simulator's
+# rshunt, to give rshunt's share of it
+leakage:
+	@for corner in tt ff_hot; do \
+		run=build/signoff/rolda/spec/supply/$$corner; folder=build/leakage/$$corner; \
+		test -s $$run/run.sp || { echo "no supply run at $$corner: run signoff first"; exit 1; }; \
+		mkdir -p $$folder && cp $$run/run.sp $$run/cells.spice $$folder/; \
+		sed -i 's/ rshunt=1e12//' $$folder/run.sp; \
+		grep -q rshunt $$folder/run.sp && { echo "rshunt still set in $$folder/run.sp"; exit 1; }; \
+		(cd $$folder && SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/rolda/spice ngspice -b run.sp >run.log 2>&1) || exit 1; \
+		with=$$(grep '^idd_off_ua =' $$run/run.log); without=$$(grep '^idd_off_ua =' $$folder/run.log); \
+		test -n "$$with" -a -n "$$without" || { echo "no idd_off_ua at $$corner"; exit 1; }; \
+		echo "$$corner: with rshunt $${with#*= } uA, without $${without#*= } uA"; \
+	done
+
 # outside CI: every crossing of supply, temperature and passives, written to doc/
 crossings: gds
 	@mkdir -p build

@@ -287,6 +287,14 @@ model_thd row bounds the absolute difference between its THD and the transistors
 step slope and the integrated output noise are compared as well, and the results
 table gives every parameter and comparison.
 
+The model is fitted at 50 kHz, and above that it reads less distortion than the
+transistors. ``make thd-record`` also runs the thd testbench on the transistors at tt
+and 3.0 Vpp at 500 kHz and 1 MHz, where they read -91.1 and -75.1 dB against the
+model's -94.2 and -79.7 dB (THD record). The loop gain is lower there, so the input
+pair carries a larger error signal, and the model's first stage is a tanh rather than
+the curve of a MOS pair, which is the likely cause. The record above 200 kHz is
+therefore an estimate, optimistic by 3 to 5 dB at tt.
+
 The second-stage curve is fitted over about +-0.8 V a side, so the model holds up to
 3.2 Vpp differential and must not be used beyond it. The common-mode part is fitted
 above 100 kHz only, because below that the folded cascode's common-mode output
@@ -327,13 +335,12 @@ input-referred one. The offset is reported and not bound.
 Disabled current
 ----------------
 
-The disabled current (idd_disabled row) includes the current through the simulator's
-rshunt, 1e12 Ohm from every node to ground, which the configuration sets for
-convergence, so the macro's own leakage is smaller than the figure. In the design review
-(finding 17, schematic, tt) the figure was 1.2 nA with rshunt and 0.03 nA without it, so
-rshunt carried about 97 % of it. The share has not been measured with the extracted
-core. The architecture budgets the leakage at under 0.15 uA at
-ff_hot, against the limit of 1 uA.
+The disabled current (idd_disabled row) is taken with the simulator's rshunt of
+1e12 Ohm from every node to ground, which the configuration sets for convergence.
+``make leakage`` reruns the supply testbench of the sign-off run without it. At tt
+it reads 2.489 nA against 2.492 nA with rshunt, and at ff_hot 5.161 nA against
+5.164 nA (extracted core), so rshunt carries about 3 pA, 0.1 % of the figure, and the
+rest is the macro's own leakage. The limit is 1 uA at ff_hot.
 
 Open items
 ----------
@@ -347,9 +354,6 @@ The open list (signoff/pending) holds these items:
   "Wake and enable excursions still too large").
 - The excursion after short en pulses (enable_excursion) misses the same bound at every
   corner, from the same hand-over at ota_on.
-- This datasheet, with its main curves (THD against amplitude and frequency, noise
-  density, step, loop gain and wake at every corner), is open until its tables and
-  curves come from a whole run that includes the model testbench.
 - The error amplifier's diode loads (cmfb_diode_centroid) are not in common centroid.
   Split into half-width stacks they no longer mirror into the 4 um sink fingers in the
   same ratio at every corner, which put the output common mode 10.4 mV (tt) and 33.5 mV

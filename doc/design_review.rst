@@ -75,7 +75,7 @@ First review
      - minor
      - None within the specified supply range. The datasheet states it as a reliability
        condition.
-     - None (not simulated).
+     - None (not simulated). Stated in the datasheet, "Reliability".
 
 Second review
 -------------
@@ -119,10 +119,12 @@ Second review
    * - 4
      - The model-agreement row would pass a model whose THD is far too optimistic.
      - serious
-     - Not built yet. ``thd_delta_db`` is to be the absolute difference between the
-       model's THD and the transistors', with tests of a model 10 dB better and 10 dB
-       worse.
-     - Listed in signoff/pending.
+     - ``thd_delta_db`` is the absolute difference between the model's THD and the
+       transistors', so an optimistic model fails as a pessimistic one does. The model's
+       nonlinearity comes from a dc sweep in the macro, never from the closed-loop THD.
+     - ``tests/test_model.py`` (models 10 dB better and 10 dB worse), and the faults
+       ``model_cubic_dropped`` and ``model_cubic_tripled``, caught by ``model_thd`` at
+       every corner (7.2 to 8.7 and 6.6 to 7.7 dB in ``signoff run signoff/rolda.toml``).
 
 Review of the first cut
 -----------------------
@@ -202,9 +204,12 @@ open until then.
      - The disabled supply figure is mostly the simulator's shunt: 1.2 nA at tt with
        rshunt = 1e12 on about 300 nodes against 0.03 nA without it.
      - minor
-     - The README says that about 1 nA of the disabled current is rshunt. The margin to
-       the 1 uA limit is over 200 times either way.
-     - ``supply``: ``idd_off_ua`` (row ``idd_disabled``).
+     - The margin to the 1 uA limit is over 200 times either way. With the extracted
+       core, ``make leakage`` reruns the supply testbench without rshunt, and rshunt
+       carries only about 3 pA (2.492 against 2.489 nA at tt, 5.164 against 5.161 nA at
+       ff_hot), so the figure is now the macro's own leakage. The README and datasheet
+       give that share.
+     - ``supply``: ``idd_off_ua`` (row ``idd_disabled``), and ``make leakage``.
    * - 18
      - The common-mode path through the gain network is positive feedback: a rise of
        the outputs raises the summing nodes, the single PMOS tail loses current, o1

@@ -48,7 +48,8 @@ figure marked extracted comes from the run `signoff run signoff/rolda.toml` with
 cells extracted by Magic (wiring capacitance only) and the other blocks simulated from
 their schematics. Its figures are in build/signoff/rolda/spec/values.csv, at the
 corner named. The schematic figures are from the same command before the cells were
-drawn. `make`, or `signoff sim signoff/rolda.toml BENCH --corner CORNER`, reruns one
+drawn. Figures marked model come from the Verilog-A model in the model testbench of the
+same run. `make`, or `signoff sim signoff/rolda.toml BENCH --corner CORNER`, reruns one
 testbench. Rows marked open miss their limit and are listed in `signoff/pending`.
 
 | row | limit | view | tt | ss_cold | ff_hot | testbench |
@@ -77,10 +78,19 @@ testbench. Rows marked open miss their limit and are listed in `signoff/pending`
 | enabled supply current (mA) | 1.0 at most (tt) | extracted | 0.817 | | | supply |
 | disabled supply current (uA) | 1 at most | extracted | 0.0025 | 0.0022 | 0.0052 | supply |
 | input offset, sigma of 10 samples (mV) | reported | extracted | 3.23 | | | offset |
+| model THD against transistor THD, 3.0 Vpp, 50 kHz (dB) | 3 at most | model, extracted | 0.94 | 0.40 | 0.73 | model |
+| model THD, 3.0 Vpp, 50 kHz (dB) | | model | -109.3 | -111.3 | -106.1 | model |
 
-The disabled current includes about 1 nA that flows through the simulator's rshunt
-(1e12 Ohm from every node to ground, set in the configuration to help convergence),
-so the macro's own leakage is smaller than the figure.
+The disabled current is taken with the simulator's rshunt (1e12 Ohm from every node to
+ground, set in the configuration to help convergence). `make leakage` reruns the supply
+testbench without it, and rshunt carries about 3 pA of the figure at tt and ff_hot.
+
+The model rows come from the model testbench, which characterises the extracted core in
+the macro at each corner, fits the Verilog-A model `model/rolda_ota.va` to it, and runs
+both through the thd testbench. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
+gives every row with its source, the model's parameters and the main curves, and
+[doc/thd_record.rst](doc/thd_record.rst) gives the model's THD over amplitude (0.3 to
+3.0 Vpp) and frequency (10 kHz to 1 MHz) at every corner.
 
 The drawn cells, each a Magic Tcl script in `layout/` built into build/gds by
 `make gds`, pass the kit's DRC and LVS (`signoff run signoff/rolda_ota.toml` and
@@ -107,16 +117,28 @@ make gds        # the drawn cells, from layout/*.tcl into build/gds
 make test       # GDS, the layout rule script, pytest, then signoff run on every configuration
 make crossings  # every testbench at the corner crossings, written to doc/crossings.rst
 make pictures   # the layout pictures in doc/
+make thd-record # the model's THD over amplitude and frequency, written to doc/thd_record.*
+make figures    # the datasheet's curves in doc/, from the last sign-off run
+make results    # the datasheet's table of results, doc/results.rst, from the last sign-off run
+make leakage    # the disabled current without the simulator's rshunt
+make xschem-netlist  # the xschem top level as a netlist in build/xschem
 ```
 
+The top level is also drawn in xschem (`xschem/rolda.sch`, with a symbol for each
+block, whose SPICE stays hand-written). `tests/test_xschem.py` netlists it in batch
+and compares it with `spice/rolda.spice` using netgen.
+
 The project needs `signoff`, the sign-off tool installed on the build machines, as
-well as ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy,
-scipy and the klayout module, and pytest. Only a final line of `SIGNOFF PASS` from
+well as ngspice 45, Magic, OpenVAF, xschem, netgen, the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3 with numpy, scipy and the klayout module, and pytest. The plots
+(`make thd-record` and `make figures`, outside CI) also need matplotlib. Only a final line of `SIGNOFF PASS` from
 `signoff run` means the design is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the open list in `signoff/pending`.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with every row at tt, ss_cold and ff_hot and its source.
+- `doc/thd_record.rst`: the model's THD against amplitude and frequency.
 - `doc/design_review.rst`: the findings of the plan's reviews, with their fixes and tests.
 - `doc/design_notes.rst`: the design failures met, with cause and fix.
 - `doc/crossings.rst`: every testbench at the crossings of supply, temperature and passives.
