@@ -307,6 +307,10 @@ def model_sources(x, name, drive_p="{vcm}", drive_n="{vcm}"):
             .replace("{drive_p}", drive_p).replace("{drive_n}", drive_n))
 
 
+def write_deck(folder, name, title, circuit, control):
+    (folder / f"{name}.sp").write_text(f"rolda model: {title}\n{circuit}\n.control{control}.endc\n.end\n")
+
+
 def model_noise(folder, osdi, parameters):
     """Output noise of the model with its own noise off, and with 1e-16 V^2/Hz white, and
     the model's step with its first slew current."""
@@ -316,17 +320,13 @@ def model_noise(folder, osdi, parameters):
                             ("rolda_ota_quiet", "rolda_ota_unit"))
     sources = (MODEL_SUPPLIES + model_sources("q", "rolda_quiet") + model_sources("u", "rolda_unit")
                + model_sources("s", "rolda_quiet", STEP_P, STEP_N))
-    (folder / "model_noise.sp").write_text(f"""rolda model: output noise of the gain network
-{circuit}{sources}
-.control
+    write_deck(folder, "model_noise", "output noise of the gain network", circuit + sources, """
 noise v(outpq,outnq) vspq dec 10 10 1meg
 write model_noise_quiet.raw noise1.all
 noise v(outpu,outnu) vspu dec 10 10 1meg
 write model_noise_unit.raw noise3.all
 tran 0.1n 1.4u 0 0.5n
 write model_slew.raw v(outps) v(outns)
-.endc
-.end
 """)
     run(folder, ["model_noise"])
 
@@ -337,15 +337,11 @@ def model_thd(folder, osdi, parameters):
     (folder / "model_thd.sp").write_text(thd_deck(circuit).replace("write thd.raw", "write model_thd.raw"))
 
     sources = MODEL_SUPPLIES + model_sources("n", "rolda") + model_sources("s", "rolda", STEP_P, STEP_N)
-    (folder / "model_check.sp").write_text(f"""rolda model: noise and step
-{circuit}{sources}
-.control
+    write_deck(folder, "model_check", "noise and step", circuit + sources, """
 noise v(outpn,outnn) vspn dec 10 10 1meg
 write model_noise.raw noise1.all
 tran 0.1n 1.4u 0 0.5n
 write model_step.raw v(outps) v(outns)
-.endc
-.end
 """)
     run(folder, ["model_thd", "model_check"])
 
