@@ -326,3 +326,16 @@ curvature. ngspice takes the sweep's first point through the powering-up transie
 now runs at the configuration's reltol of 1e-4, because Newton's last step leaves an
 error far below the tolerance, and the model's THD agrees with the transistors' to
 within 1 dB at every corner (model testbench, `signoff sim signoff/rolda.toml model`).
+
+THD record floor from backward Euler
+------------------------------------
+
+The first THD record of the model read about -125 dB at 50 kHz whatever the amplitude
+(-125.2 dB at 0.3 Vpp and -122.7 dB at 1.0 Vpp at tt), and the floor rose by about
+6 dB an octave. The configuration's method (gear, maxord=1) is backward Euler, which
+the transistors need, and its truncation error at the variable time step reads as
+harmonics. The record's model decks now run second order (maxord=2) at reltol 1e-6,
+and 0.3 Vpp reads -152.5 dB at 50 kHz. At 3.0 Vpp and 50 kHz the record gives
+-109.3 dB, the model testbench's figure, so the configuration's method is accurate
+enough there. The record also runs the transistors at 500 kHz and 1 MHz. There the
+model is 3 to 5 dB optimistic (`make thd-record`), and the datasheet says so.
