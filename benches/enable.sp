@@ -28,9 +28,17 @@ xdut vdd 0 inp inn outp outn vocm en ibias rolda
 xlp outp 0 cap_cmim w=36.5u l=36.5u
 xln outn 0 cap_cmim w=36.5u l=36.5u
 
+* copies of the first-stage sources, whose vdss is saved
+.include sources_copy.spice
+xc xdut.xcore.xota.foldp xdut.xcore.xota.foldn xdut.xcore.xota.tail xdut.xcore.xota.lp xdut.xcore.xota.ln xdut.xcore.xota.ngate xdut.xcore.xota.pgate xdut.xcore.vcmfb vdd sources_copy
+
 .control
-save v(enx) v(outp) v(outn) v(xdut.xcore.ota_on)
+save v(enx) v(outp) v(outn) v(xdut.xcore.bias_on) v(xdut.xcore.casc_on) v(xdut.xcore.ota_on)
+save v(xdut.xcore.xota.tail) v(xdut.xcore.xota.foldp) v(xdut.xcore.xota.foldn) v(xdut.xcore.xota.lp) v(xdut.xcore.xota.ln)
+save v(xdut.xcore.xota.o1p) v(xdut.xcore.xota.o1n)
+save @n.xc.xsfp.nsg13_hv_nmos[vdss] @n.xc.xsfn.nsg13_hv_nmos[vdss] @n.xc.xscp.nsg13_hv_nmos[vdss] @n.xc.xscn.nsg13_hv_nmos[vdss]
+save @n.xc.xtail.nsg13_hv_pmos[vdss] @n.xc.xlp.nsg13_hv_pmos[vdss] @n.xc.xln.nsg13_hv_pmos[vdss]
 tran 1n 36u 0 2n
-write enable.raw v(enx) v(outp) v(outn) v(xdut.xcore.ota_on)
+write enable.raw all
 .endc
 .end

@@ -52,13 +52,40 @@ def require_enabled(name):
         raise SystemExit("the operating point is not the enabled state (ota_on low)")
 
 
-def excursion(t, y, t_from, common):
-    """Largest move of an output beyond the span of its start, its final value and vocm."""
-    window = t >= t_from
+def excursion(t, y, t_from, common, t_to=None, span_from=None):
+    """Largest move of an output beyond the span of its start, its final value and vocm.
+
+    The span is taken from span_from (t_from unless given) to the end of the record,
+    and the move is looked for between t_from and t_to."""
+    span_start = t_from if span_from is None else span_from
     final = settle.final_value(t, y)
-    low = min(y[window][0], final, common)
-    high = max(y[window][0], final, common)
+    start = y[t >= span_start][0]
+    low = min(start, final, common)
+    high = max(start, final, common)
+    window = (t >= t_from) & (t < (t[-1] + 1 if t_to is None else t_to))
+    if not window.any():
+        raise SystemExit(f"no samples between {t_from:.4g} and {t_to:.4g} s")
     return float(max(np.max(y[window]) - high, low - np.min(y[window]), 0.0))
+
+
+def edge_excursions(t, outputs, edges, common, span_from):
+    """Excursion of the outputs in the window of each edge, up to the next edge."""
+    found = {}
+    names = list(edges)
+    for k, name in enumerate(names):
+        stop = edges[names[k + 1]] if k + 1 < len(names) else None
+        found[name] = max(excursion(t, y, edges[name], common, stop, span_from) for y in outputs)
+    return found
+
+
+def node_ranges(data, t, nodes, after):
+    """Lowest and highest voltage of each node from a time on, over every copy given."""
+    figures = {}
+    for node, vectors in nodes.items():
+        window = t >= after
+        figures[f"{node}_min_v"] = min(float(np.min(data[v][window])) for v in vectors)
+        figures[f"{node}_max_v"] = max(float(np.max(data[v][window])) for v in vectors)
+    return figures
 
 
 def func():
@@ -117,18 +144,29 @@ CASES = {"0": "0", "p": "+1.5", "m": "-1.5"}
 SOURCES = {"xsfp": ("nmos", "foldp"), "xsfn": ("nmos", "foldn"), "xscp": ("nmos", "foldp"),
            "xscn": ("nmos", "foldn"), "xtail": ("pmos", "tail"), "xlp": ("pmos", "lp"),
            "xln": ("pmos", "ln")}
+INTERNAL = ("tail", "foldp", "foldn", "lp", "ln", "o1p", "o1n")
+EDGES = ("bias_on", "casc_on", "ota_on")
 
 
-def saturation_margin(data, dut, copy, t, after):
+def saturation_margin(data, dut, copy, t, after, before=math.inf):
     """Least drain-source voltage beyond saturation among the first-stage sources."""
     vdd = supply()
+    window = (t >= after) & (t < before)
     least = math.inf
     for device, (kind, node) in SOURCES.items():
         vdss = np.abs(data[f"v(@n.{copy}.{device}.nsg13_hv_{kind}[vdss])"])
         v = data[f"v({dut}.xcore.xota.{node})"]
         vds = v if kind == "nmos" else vdd - v
-        least = min(least, float(np.min((vds - vdss)[t >= after])))
+        least = min(least, float(np.min((vds - vdss)[window])))
     return least
+
+
+def sequence_edges(data, t, dut, after=0.0):
+    """Rising edges of bias_on, casc_on and ota_on after a time."""
+    vdd = supply()
+    window = t >= after
+    return {name: crossing(t[window], data[f"v({dut}.xcore.{name})"][window], vdd / 2)
+            for name in EDGES}
 
 
 def wake():
@@ -137,27 +175,36 @@ def wake():
     vdd = supply()
     common = float(os.environ["SIGNOFF_VCM"])
     edge = crossing(t, data["v(enx)"], vdd / 2)
-    casc_on = crossing(t, data["v(xdut0.xcore.casc_on)"], vdd / 2)
-    ota_on = crossing(t, data["v(xdut0.xcore.ota_on)"], vdd / 2)
+    edges = sequence_edges(data, t, "xdut0")
 
-    settling, excursions, margins = {}, {}, {}
+    settling, excursions, margins, margins_t1 = {}, {}, {}, {}
+    per_edge = {name: {} for name in EDGES}
     for case, label in CASES.items():
         outputs = [data[f"v(out{side}{case})"] for side in "pn"]
         settling[label] = max(settle.settling_time(t, y, edge, BAND_V) for y in outputs)
         excursions[label] = max(excursion(t, y, edge, common) for y in outputs)
-        margins[label] = saturation_margin(data, f"xdut{case}", f"xc{case}", t, ota_on)
+        for name, value in edge_excursions(t, outputs, edges, common, edge).items():
+            per_edge[name][label] = value
+        margins[label] = saturation_margin(data, f"xdut{case}", f"xc{case}", t, edges["ota_on"])
+        margins_t1[label] = saturation_margin(data, f"xdut{case}", f"xc{case}", t, edges["casc_on"])
 
-    tau = max(settle.time_constant(t, data["v(xdut0.xcore.vbnc)"], casc_on),
-              settle.time_constant(t, data["v(xdut0.xcore.vbpc)"], casc_on))
+    tau = max(settle.time_constant(t, data["v(xdut0.xcore.vbnc)"], edges["casc_on"]),
+              settle.time_constant(t, data["v(xdut0.xcore.vbpc)"], edges["casc_on"]))
+    nodes = {node: [f"v(xdut{case}.xcore.xota.{node})" for case in CASES] for node in INTERNAL}
     report(settle_us=worst.pick(settling, "max")[1] * 1e6,
            excursion_mv=worst.pick(excursions, "max")[1] * 1e3,
+           **{f"excursion_{name}_mv": worst.pick(per_edge[name], "max")[1] * 1e3 for name in EDGES},
+           **{f"excursion_{case}_mv": excursions[label] * 1e3
+              for case, label in zip(("zero", "plus", "minus"), CASES.values())},
            sat_margin_mv=worst.pick(margins, "min")[1] * 1e3,
+           sat_margin_t1_mv=worst.pick(margins_t1, "min")[1] * 1e3,
            tau_us=tau * 1e6,
-           t1_us=(casc_on - edge) * 1e6,
-           t2_us=(ota_on - edge) * 1e6)
+           t1_us=(edges["casc_on"] - edge) * 1e6,
+           t2_us=(edges["ota_on"] - edge) * 1e6,
+           **node_ranges(data, t, nodes, edge))
 
 
-LOW_PULSES_US = (("2 ns", 6, 12), ("30 ns", 12, 18), ("80 ns", 18, 24))
+LOW_PULSES_US = (("2ns", 6, 12), ("30ns", 12, 18), ("80ns", 18, 24))
 SHORT_HIGH_US = (26, 30)
 LAST_WAKE_US = (30, 36)
 
@@ -170,21 +217,41 @@ def enable():
     en = data["v(enx)"]
     outputs = [data["v(outp)"], data["v(outn)"]]
 
-    settling, excursions = {}, {}
-    windows = list(LOW_PULSES_US) + [("wake", *LAST_WAKE_US)]
-    for label, start, stop in windows:
+    settling, excursions, margins = {}, {}, {}
+    per_edge = {name: {} for name in ("power_down",) + EDGES}
+    for label, start, stop in LOW_PULSES_US:
         window = (t >= start * 1e-6) & (t <= stop * 1e-6)
         tw = t[window]
-        edge = crossing(tw, en[window], vdd / 2)
-        settling[label] = max(settle.settling_time(tw, y[window], edge, BAND_V) for y in outputs)
-        excursions[label] = max(excursion(tw, y[window], tw[0], common) for y in outputs)
+        ys = [y[window] for y in outputs]
+        fall = crossing(tw, en[window], vdd / 2, rising=False)
+        rise = crossing(tw, en[window], vdd / 2)
+        edges = {"power_down": fall, **sequence_edges(data, t, "xdut", rise)}
+        for name, value in edge_excursions(tw, ys, edges, common, tw[0]).items():
+            per_edge[name][label] = value
+        settling[label] = max(settle.settling_time(tw, y, rise, BAND_V) for y in ys)
+        excursions[label] = max(excursion(tw, y, tw[0], common) for y in ys)
+        margins[label] = saturation_margin(data, "xdut", "xc", t, edges["casc_on"], stop * 1e-6)
+
+    start, stop = LAST_WAKE_US
+    window = (t >= start * 1e-6) & (t <= stop * 1e-6)
+    tw = t[window]
+    edge = crossing(tw, en[window], vdd / 2)
+    settling["wake"] = max(settle.settling_time(tw, y[window], edge, BAND_V) for y in outputs)
+    excursions["wake"] = max(excursion(tw, y[window], tw[0], common) for y in outputs)
 
     start, stop = SHORT_HIGH_US
     window = (t >= start * 1e-6) & (t < stop * 1e-6)
     excursions["short high"] = max(excursion(t[window], y[window], t[window][0], common) for y in outputs)
+    nodes = {node: [f"v(xdut.xcore.xota.{node})"] for node in INTERNAL}
     report(settle_us=worst.pick(settling, "max")[1] * 1e6,
            excursion_mv=worst.pick(excursions, "max")[1] * 1e3,
-           short_high_ota_on_v=float(np.max(data["v(xdut.xcore.ota_on)"][window])))
+           **{f"excursion_{name}_mv": worst.pick(values, "max")[1] * 1e3
+              for name, values in per_edge.items()},
+           **{f"settle_{label}_us": settling[label] * 1e6 for label, _, _ in LOW_PULSES_US},
+           **{f"excursion_{label}_mv": excursions[label] * 1e3 for label, _, _ in LOW_PULSES_US},
+           sat_margin_t1_mv=worst.pick(margins, "min")[1] * 1e3,
+           short_high_ota_on_v=float(np.max(data["v(xdut.xcore.ota_on)"][window])),
+           **node_ranges(data, t, nodes, LOW_PULSES_US[0][1] * 1e-6))
 
 
 BENCHES = {"func": func, "thd": thd, "noise": noise_figures, "step": step,

@@ -40,26 +40,8 @@ xdutm vdd 0 inpm innm outpm outnm vocm enm ibiasm rolda
 xlmp outpm 0 cap_cmim w=36.5u l=36.5u
 xlmn outnm 0 cap_cmim w=36.5u l=36.5u
 
-* copies of the first-stage sources at each amplifier's own terminal voltages, whose
-* vdss is saved. The drawn amplifier is simulated extracted, one device a finger, so
-* its own devices have no fixed names; the copies only sense its nodes
-.subckt sources_copy foldp foldn tail lp ln ngate pgate vcmfb vdd
-edfp dfp 0 foldp 0 1
-edfn dfn 0 foldn 0 1
-edt dt 0 tail 0 1
-edlp dlp 0 lp 0 1
-edln dln 0 ln 0 1
-egn gn 0 ngate 0 1
-egp gp 0 pgate 0 1
-egc gc 0 vcmfb 0 1
-xsfp dfp gn 0 0 sg13_hv_nmos w=13u l=2u ng=4
-xsfn dfn gn 0 0 sg13_hv_nmos w=13u l=2u ng=4
-xscp dfp gc 0 0 sg13_hv_nmos w=32u l=2u ng=8
-xscn dfn gc 0 0 sg13_hv_nmos w=32u l=2u ng=8
-xtail dt gp vdd vdd sg13_hv_pmos w=60u l=1u ng=10
-xlp dlp gp vdd vdd sg13_hv_pmos w=36u l=1u ng=6
-xln dln gp vdd vdd sg13_hv_pmos w=36u l=1u ng=6
-.ends sources_copy
+* copies of the first-stage sources, whose vdss is saved
+.include sources_copy.spice
 
 xc0 xdut0.xcore.xota.foldp xdut0.xcore.xota.foldn xdut0.xcore.xota.tail xdut0.xcore.xota.lp xdut0.xcore.xota.ln xdut0.xcore.xota.ngate xdut0.xcore.xota.pgate xdut0.xcore.vcmfb vdd sources_copy
 xcp xdutp.xcore.xota.foldp xdutp.xcore.xota.foldn xdutp.xcore.xota.tail xdutp.xcore.xota.lp xdutp.xcore.xota.ln xdutp.xcore.xota.ngate xdutp.xcore.xota.pgate xdutp.xcore.vcmfb vdd sources_copy
@@ -67,10 +49,13 @@ xcm xdutm.xcore.xota.foldp xdutm.xcore.xota.foldn xdutm.xcore.xota.tail xdutm.xc
 
 .control
 save v(enx) v(outp0) v(outn0) v(outpp) v(outnp) v(outpm) v(outnm)
-save v(xdut0.xcore.casc_on) v(xdut0.xcore.ota_on) v(xdut0.xcore.vbnc) v(xdut0.xcore.vbpc)
+save v(xdut0.xcore.bias_on) v(xdut0.xcore.casc_on) v(xdut0.xcore.ota_on) v(xdut0.xcore.vbnc) v(xdut0.xcore.vbpc)
 save v(xdut0.xcore.xota.tail) v(xdut0.xcore.xota.foldp) v(xdut0.xcore.xota.foldn) v(xdut0.xcore.xota.lp) v(xdut0.xcore.xota.ln)
+save v(xdut0.xcore.xota.o1p) v(xdut0.xcore.xota.o1n)
 save v(xdutp.xcore.xota.tail) v(xdutp.xcore.xota.foldp) v(xdutp.xcore.xota.foldn) v(xdutp.xcore.xota.lp) v(xdutp.xcore.xota.ln)
+save v(xdutp.xcore.xota.o1p) v(xdutp.xcore.xota.o1n) v(xdutp.xcore.vbnc) v(xdutp.xcore.vbpc)
 save v(xdutm.xcore.xota.tail) v(xdutm.xcore.xota.foldp) v(xdutm.xcore.xota.foldn) v(xdutm.xcore.xota.lp) v(xdutm.xcore.xota.ln)
+save v(xdutm.xcore.xota.o1p) v(xdutm.xcore.xota.o1n) v(xdutm.xcore.vbnc) v(xdutm.xcore.vbpc)
 save @n.xc0.xsfp.nsg13_hv_nmos[vdss] @n.xc0.xsfn.nsg13_hv_nmos[vdss] @n.xc0.xscp.nsg13_hv_nmos[vdss] @n.xc0.xscn.nsg13_hv_nmos[vdss]
 save @n.xc0.xtail.nsg13_hv_pmos[vdss] @n.xc0.xlp.nsg13_hv_pmos[vdss] @n.xc0.xln.nsg13_hv_pmos[vdss]
 save @n.xcp.xsfp.nsg13_hv_nmos[vdss] @n.xcp.xsfn.nsg13_hv_nmos[vdss] @n.xcp.xscp.nsg13_hv_nmos[vdss] @n.xcp.xscn.nsg13_hv_nmos[vdss]

@@ -243,7 +243,7 @@ def wake_data(run):
             "folder": folder, "t": t, "common": common, "case": case, "net": net,
             "peak": peaks[case][net], "edge": edge, "casc_on": casc_on, "ota_on": ota_on,
             "outputs": {name: data[f"v({name}{case})"] for name in ("outp", "outn")},
-            "gates": {name: data[f"v(xdut0.xcore.{name})"] for name in ("vbnc", "vbpc")},
+            "gates": {name: data[f"v(xdut{case}.xcore.{name})"] for name in ("vbnc", "vbpc")},
             "figures": figures,
         })
     return columns
@@ -389,7 +389,7 @@ def draw_wake(pyplot, columns, heading, run, out):
               f"t2_us = {figures['t2_us']:.6g}, settle_us = {figures['settle_us']:.6g}")
 
     axes[0, 0].set_ylabel("outputs (V)")
-    axes[1, 0].set_ylabel("cascode gates, 0 V copy (V)")
+    axes[1, 0].set_ylabel("cascode gates of that copy (V)")
     axes[0, -1].legend(fontsize=7, loc="upper right")
     axes[1, -1].legend(fontsize=7, loc="center right")
     figure.suptitle(f"{heading}\nthe copy with the largest excursion at each corner, "

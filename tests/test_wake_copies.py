@@ -21,10 +21,10 @@ def copy_block(text):
 
 
 def test_source_copies_match_the_amplifier():
-    """The wake testbench reads vdss from copies of the first-stage sources, so their
+    """The wake and enable testbenches read vdss from copies of the first-stage sources, so their
     model and sizes must stay those of the amplifier's own devices."""
     amplifier = devices((ROOT / "spice/rolda_ota.spice").read_text())
-    copies = devices(copy_block((ROOT / "benches/wake.sp").read_text()))
+    copies = devices(copy_block((ROOT / "benches/sources_copy.spice").read_text()))
     assert set(copies) == {"xsfp", "xsfn", "xscp", "xscn", "xtail", "xlp", "xln"}
     for name, copy in copies.items():
         assert copy == amplifier[name], name
