@@ -10,13 +10,16 @@ proc device {name type params} {
     popstack
 }
 
-# dy lifts the rows of the well (error pair, tail, degeneration) above the diode loads
+# dy lifts the rows of the well (error pair, tail) above the diode loads, and places the
+# degeneration, which is wired to the tail
 set dy 0
 
-proc place {cell x y {orient 0}} {
+# instances are named after their schematic device, for the layout picture
+proc place {cell name x y {orient 0}} {
     global dy
     box values 0 0 0 0
     getcell $cell $orient child 0 0 parent $x [expr {$y + $dy}]
+    identify $name
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -59,7 +62,8 @@ device cmfb_diode sg13_hv_nmos {w 4 l 2 nf 1 topc 0}
 device cmfb_switch sg13_hv_nmos {w 4 l 0.45 nf 1 botc 0}
 device cmfb_tie sg13_hv_nmos {w 2 l 0.45 nf 1 botc 0}
 device cmfb_hold sg13_hv_nmos {w 4 l 0.5 nf 1 topc 0}
-device cmfb_rdeg rppd {w 0.5 l 11.5 bar 0 guard 0}
+set lRes 28.54
+device cmfb_rdeg rppd [list w 0.5 l $lRes bar 0 guard 0]
 
 # rows and columns
 set columns {2.0 5.0 8.0 11.0 14.0 17.0}
@@ -69,7 +73,7 @@ set yCasc 15.85
 set yVss 10.4
 set yPair 18.3
 set yTail 25.9
-set yRes 37.0
+set yRes 15.38
 set xLeft -0.6
 set xRight 19.6
 
@@ -87,8 +91,8 @@ rect hvnsc 1.52 21.85 17.48 22.15
 rect metal1 1.32 21.8 17.68 22.2
 
 # tail sources, vdd sides facing
-place cmfb_tail 8.0 $yTail
-place cmfb_tail 11.0 $yTail
+place cmfb_tail xta 8.0 $yTail
+place cmfb_tail xtb 11.0 $yTail
 rect metal2 8.59 22.93 10.41 23.4
 rect metal2 9.3 21.85 9.7 23.4
 via via1 9.5 22.0 0.28 0.28
@@ -99,8 +103,8 @@ foreach x {8.0 11.0} {
 }
 
 # error pair, dummy A B B A dummy
-foreach x $columns {
-    place cmfb_pair $x $yPair
+foreach x $columns name {xedummy_0 xes_1 xer_2 xer_3 xes_4 xedummy_5} {
+    place cmfb_pair $name $x $yPair
 }
 foreach x [list [lindex $columns 0] [lindex $columns 5]] {
     rect metal2 [expr {$x - 0.54}] 20.5 [expr {$x + 0.54}] 21.165
@@ -144,9 +148,9 @@ set xS 8.0
 set xR 11.0
 set xD1 5.0
 set xD2 14.0
-foreach x [list $xD1 $xS $xR $xD2] {
-    place cmfb_casc $x $yCasc
-    place cmfb_diode $x $yDiode
+foreach x [list $xD1 $xS $xR $xD2] casc {xcdummy_0 xcs xcr xcdummy_3} diode {xddummy_0 xds xdr xddummy_3} {
+    place cmfb_casc $casc $x $yCasc
+    place cmfb_diode $diode $x $yDiode
 }
 foreach {x side} [list $xD1 right $xS right $xR left $xD2 left] {
     set xc [$side $x 0.5]
@@ -184,11 +188,11 @@ set xSwitch 5.5
 set xHold1 8.5
 set xHold2 10.5
 set xHoldSwitch 13.5
-place cmfb_tie $xTie $ySwitch
-place cmfb_switch $xSwitch $ySwitch
-place cmfb_hold $xHold1 $ySwitch
-place cmfb_hold $xHold2 $ySwitch
-place cmfb_switch $xHoldSwitch $ySwitch
+place cmfb_tie xtie $xTie $ySwitch
+place cmfb_switch xsw $xSwitch $ySwitch
+place cmfb_hold xhm_0 $xHold1 $ySwitch
+place cmfb_hold xhm_1 $xHold2 $ySwitch
+place cmfb_switch xhs $xHoldSwitch $ySwitch
 track 5.0 [expr {[left $xSwitch 0.45] - 0.2}] 9.2
 via via2 [left $xSwitch 0.45] 5.0
 track 4.1 [expr {[left $xTie 0.45] - 0.2}] $xRight
@@ -225,31 +229,31 @@ foreach y [list 3.1 $yVss] {
     via via2 -0.3 $y 0.28 0.28
 }
 
-# degeneration, ten straight segments in series, both ends at the bottom
+# degeneration, four straight segments in series up the right side, both ends at the top
+# Every segment adds its two contact heads (about 140 Ohm), and LVS holds the summed
+# length within 1% of the schematic's 115 um, so more than five segments can't reach the
+# schematic's value. Four segments of 28.54 um match it within 0.1%.
 set dy 3.7
-set xRes 5.0
-for {set k 0} {$k < 10} {incr k} {
-    place cmfb_rdeg [expr {$xRes + $k}] $yRes
-}
-for {set k 0} {$k < 9} {incr k} {
-    set x1 [expr {$xRes + $k - 0.23}]
-    set x2 [expr {$xRes + $k + 1.23}]
-    if {$k % 2 == 0} {
-        rect metal1 $x1 [expr {$yRes + 5.795}] $x2 [expr {$yRes + 6.185}]
-    } else {
-        rect metal1 $x1 [expr {$yRes - 6.185}] $x2 [expr {$yRes - 5.795}]
-    }
-}
-for {set k 0} {$k < 10} {incr k} {
+set xRes 20.6
+set headIn [expr {$lRes / 2 + 0.045}]
+set headOut [expr {$lRes / 2 + 0.435}]
+for {set k 0} {$k < 4} {incr k} {
     set x [expr {$xRes + $k}]
-    rect metal2 [expr {$x - 0.18}] [expr {$yRes - 6.3}] [expr {$x + 0.18}] [expr {$yRes - 5.805}]
-    rect metal2 [expr {$x - 0.18}] [expr {$yRes + 5.805}] [expr {$x + 0.18}] [expr {$yRes + 6.3}]
+    place cmfb_rdeg xrdeg_$k $x $yRes
+    rect metal2 [expr {$x - 0.18}] [expr {$yRes - $lRes / 2 - 0.55}] [expr {$x + 0.18}] [expr {$yRes - $lRes / 2 - 0.055}]
+    rect metal2 [expr {$x - 0.18}] [expr {$yRes + $lRes / 2 + 0.055}] [expr {$x + 0.18}] [expr {$yRes + $lRes / 2 + 0.55}]
 }
-set yResEnd [expr {$yRes - 6.0}]
-track $yResEnd [expr {$xRes - 0.2}] 7.5
+for {set k 0} {$k < 3} {incr k} {
+    set side [expr {$k % 2 ? 1 : -1}]
+    rect metal1 [expr {$xRes + $k - 0.23}] [expr {$yRes + $side * $headIn}] [expr {$xRes + $k + 1.23}] [expr {$yRes + $side * $headOut}]
+}
+set yResEnd [expr {$yRes + $lRes / 2 + 0.25}]
+set ySbTrack [expr {$yResEnd + 0.8}]
+track $yResEnd [expr {[left 8.0 1.0] - 0.2}] [expr {$xRes + 0.2}]
 via via2 $xRes $yResEnd
-track $yResEnd 11.5 [expr {$xRes + 9.2}]
-via via2 [expr {$xRes + 9}] $yResEnd
+track $ySbTrack [expr {[right 11.0 1.0] - 0.2}] [expr {$xRes + 3.18}]
+rect metal3 [expr {$xRes + 2.82}] [expr {$yResEnd - 0.18}] [expr {$xRes + 3.18}] $ySbTrack
+via via2 [expr {$xRes + 3}] $yResEnd
 
 # risers: sa, sb, dsense, dref
 set xSa [left 8.0 1.0]
@@ -260,10 +264,10 @@ via via2 $xSa $yTail
 foreach y [list 19.8 $yTail $yResEnd] {
     via via3 $xSa $y
 }
-riser $xSb 16.6 [expr {$yResEnd + 0.2}]
+riser $xSb 16.6 [expr {$ySbTrack + 0.2}]
 rect metal3 [expr {$xSb - 0.25}] 25.7 [expr {$xSb + 0.25}] 26.1
 via via2 $xSb $yTail
-foreach y [list 16.8 $yTail $yResEnd] {
+foreach y [list 16.8 $yTail $ySbTrack] {
     via via3 $xSb $y
 }
 set dy 0

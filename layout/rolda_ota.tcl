@@ -149,15 +149,16 @@ set snk_order {d cp cn cn cp fp fn fn fp cp cn cn cp d}
 set snk_pitch 5.3
 set y_ngate 10.25
 set y_vcmfb 11.35
-set y_foldp 8.45
-set y_foldn 6.55
+set y_upper 8.45
+set y_lower 6.55
 for {set i 0} {$i < 14} {incr i} {
     set xu [expr {($i - 6.5) * $snk_pitch}]
     set role [lindex $snk_order $i]
     set fixed [expr {[string index $role 0] eq "f"}]
     set w [expr {$fixed ? 3.25 : 4}]
     set yu [expr {$y_snk - (4 - $w) / 2.0}]
-    device xs$i $nmos "w $w l 2 nf 2 $top" $xu $yu
+    set name [expr {$role eq "d" ? "xsdummy" : "xs$role"}]
+    device ${name}_$i $nmos "w $w l 2 nf 2 $top" $xu $yu
     foreach k {0 2} {
         set x [strip $xu 2 2 $k]
         rect metal2 [expr {$x - 0.1}] 4.5 [expr {$x + 0.1}] [expr {$y_snk - 1.9}]
@@ -170,16 +171,35 @@ for {set i 0} {$i < 14} {incr i} {
         continue
     }
     gate_bar $xu $yu $w 2 2 1
-    set yd [expr {[string index $role 1] eq "p" ? $y_foldp : $y_foldn}]
-    if {$fixed && $yd == $y_foldp} {set yd [expr {$yd - 0.25}]}
+    set upper [expr {([string index $role 1] eq "p") == ($xu < 0)}]
+    set yd [expr {$upper ? $y_upper : $y_lower}]
+    if {$fixed && $upper} {set yd [expr {$yd - 0.25}]}
     via via2 $xu $yd 0.2 0.3
     set yg [expr {$fixed ? $y_ngate : $y_vcmfb}]
     set xg [gpad $xu 2 2 0]
     rect metal2 [expr {$xg - 0.15}] [expr {$yu + $w / 2.0 + 0.1}] [expr {$xg + 0.15}] [expr {$yg + 0.15}]
     via via2 $xg $yg
 }
-rect metal3 -36 [expr {$y_foldp - 0.45}] 36 [expr {$y_foldp + 0.45}]
-rect metal3 -36 [expr {$y_foldn - 0.45}] 36 [expr {$y_foldn + 0.45}]
+
+# fold buses
+# The buses swap tracks at the centre, like the input lines, because the upper track
+# lies nearer the gate contacts and lines. foldn crosses on metal3, foldp on metal4.
+rect metal3 -36 [expr {$y_upper - 0.45}] -0.6 [expr {$y_upper + 0.45}]
+rect metal3 0.6 [expr {$y_lower - 0.45}] 36 [expr {$y_lower + 0.45}]
+rect metal3 -36 [expr {$y_lower - 0.45}] 0.2 [expr {$y_lower + 0.45}]
+rect metal3 -0.2 [expr {$y_lower - 0.45}] 0.2 [expr {$y_upper + 0.45}]
+rect metal3 -0.2 [expr {$y_upper - 0.45}] 36 [expr {$y_upper + 0.45}]
+via via3 -0.85 $y_upper
+via via3 0.85 $y_lower
+rect metal4 -1.0 [expr {$y_lower - 0.15}] -0.7 [expr {$y_upper + 0.15}]
+rect metal4 -1.0 [expr {$y_lower - 0.15}] 1.0 [expr {$y_lower + 0.15}]
+# vss shield between the buses and the gate lines, because the gate lines reach further
+# right, where foldn takes the upper track, and would couple more to foldn than to foldp
+set y_shield 9.5
+rect metal3 -37.8 [expr {$y_shield - 0.15}] 37.8 [expr {$y_shield + 0.15}]
+foreach s {-1 1} {
+    via via2 [expr {$s * 37.6}] $y_shield
+}
 # gate lines only as long as their taps, and 0.8 um apart, to keep vcmfb light
 rect metal3 -9.6 [expr {$y_ngate - 0.15}] 24.4 [expr {$y_ngate + 0.15}]
 rect metal3 -35 [expr {$y_vcmfb - 0.15}] 28.4 [expr {$y_vcmfb + 0.15}]
@@ -227,7 +247,7 @@ pair via2 [expr {$x_hrep - 0.1}] [expr {$y_vo1 - 0.1}] [expr {$x_hrep + 0.1}] [e
 rect metal3 -12.8 [expr {$y_vo1 - 0.2}] 12.8 [expr {$y_vo1 + 0.2}]
 port_label vo1_rep metal3 -0.3 [expr {$y_vo1 - 0.2}] 0.3 [expr {$y_vo1 + 0.2}]
 pair via2 [expr {-$x_hold - 0.1}] [expr {$y_onb - 0.1}] [expr {-$x_hold + 0.1}] [expr {$y_onb + 0.1}]
-rect metal3 -13.3 [expr {$y_onb - 0.15}] 29.8 [expr {$y_onb + 0.15}]
+rect metal3 -29.8 [expr {$y_onb - 0.15}] 29.8 [expr {$y_onb + 0.15}]
 port_label ota_onb metal3 -0.3 [expr {$y_onb - 0.15}] 0.3 [expr {$y_onb + 0.15}]
 
 # nulling resistors, o1 at the top contact, the capacitor at the bottom
@@ -279,8 +299,8 @@ set pair_pitch 2.3
 set y_tail 24.3
 set y_pfoldp 31.5
 set y_pfoldn 28.7
-set y_inp 36.15
-set y_inn 36.85
+set y_low 36.15
+set y_high 36.85
 rect nwell -16.6 23.45 16.6 35.75
 rect hvnsd -15.9 24.1 15.9 24.5
 rect hvnsc -15.8 24.22 15.8 24.38
@@ -292,7 +312,8 @@ foreach s {-1 1} {
 for {set i 0} {$i < 14} {incr i} {
     set xu [expr {($i - 6.5) * $pair_pitch}]
     set role [lindex $pair_order $i]
-    device xi$i $pmos "w 10 l 0.5 nf 2 $top" $xu $y_pair
+    set name [dict get {d xidummy a xinp b xinn} $role]
+    device ${name}_$i $pmos "w 10 l 0.5 nf 2 $top" $xu $y_pair
     pad_grow [gpad $xu 2 0.5 1] $y_pair 10 1
     foreach k {0 2} {
         set x [strip $xu 2 0.5 $k]
@@ -309,26 +330,36 @@ for {set i 0} {$i < 14} {incr i} {
     gate_bar $xu $y_pair 10 2 0.5 1
     set yd [expr {$role eq "a" ? $y_pfoldp : $y_pfoldn}]
     via via2 $xu $yd 0.2 0.3
-    set yg [expr {$role eq "a" ? $y_inp : $y_inn}]
+    set low [expr {($role eq "a") == ($xu < 0)}]
+    set yg [expr {$low ? $y_low : $y_high}]
     set xg [gpad $xu 2 0.5 0]
     rect metal2 [expr {$xg - 0.14}] [expr {$y_pair + 5.1}] [expr {$xg + 0.14}] [expr {$yg + 0.15}]
     via via2 $xg $yg
 }
 rect metal3 -16.3 [expr {$y_pfoldp - 0.5}] 16.3 [expr {$y_pfoldp + 0.5}]
 rect metal3 -16.3 [expr {$y_pfoldn - 0.5}] 16.3 [expr {$y_pfoldn + 0.5}]
-rect metal3 -16.3 [expr {$y_inp - 0.15}] 16.3 [expr {$y_inp + 0.15}]
-rect metal3 -16.3 [expr {$y_inn - 0.15}] 16.3 [expr {$y_inn + 0.15}]
-port_label inp metal3 -16 [expr {$y_inp - 0.15}] -15 [expr {$y_inp + 0.15}]
-port_label inn metal3 -16 [expr {$y_inn - 0.15}] -15 [expr {$y_inn + 0.15}]
+
+# input lines
+# The inputs swap tracks at the centre, so that each runs half its length on the lower
+# track beside vbpc. inp crosses on metal3, inn through the joined gate bars of the two
+# middle units.
+rect metal3 -16.3 [expr {$y_low - 0.15}] -0.15 [expr {$y_low + 0.15}]
+rect metal3 -0.45 [expr {$y_low - 0.15}] -0.15 [expr {$y_high + 0.15}]
+rect metal3 -0.45 [expr {$y_high - 0.15}] 16.3 [expr {$y_high + 0.15}]
+rect metal3 -16.3 [expr {$y_high - 0.15}] -1.25 [expr {$y_high + 0.15}]
+rect metal3 0.45 [expr {$y_low - 0.15}] 16.3 [expr {$y_low + 0.15}]
+rect metal1 [expr {-$pair_pitch / 2}] [expr {$y_pair + 5.02}] [expr {$pair_pitch / 2}] [expr {$y_pair + 5.23}]
+port_label inp metal3 -16 [expr {$y_low - 0.15}] -15 [expr {$y_low + 0.15}]
+port_label inn metal3 -16 [expr {$y_high - 0.15}] -15 [expr {$y_high + 0.15}]
 
 # fold trunks: sinks, nmos cascodes, pair
 set x_fold 6.5
-rect metal4 [expr {-$x_fold - 0.15}] [expr {$y_foldp - 0.2}] [expr {-$x_fold + 0.15}] [expr {$y_pfoldp + 0.2}]
-rect metal4 [expr {$x_fold - 0.15}] [expr {$y_foldn - 0.2}] [expr {$x_fold + 0.15}] [expr {$y_pfoldn + 0.2}]
-foreach y [list $y_foldp $y_nfold $y_pfoldp] {
+rect metal4 [expr {-$x_fold - 0.15}] [expr {$y_upper - 0.2}] [expr {-$x_fold + 0.15}] [expr {$y_pfoldp + 0.2}]
+rect metal4 [expr {$x_fold - 0.15}] [expr {$y_upper - 0.2}] [expr {$x_fold + 0.15}] [expr {$y_pfoldn + 0.2}]
+foreach y [list $y_upper $y_nfold $y_pfoldp] {
     via via3 -$x_fold $y
 }
-foreach y [list $y_foldn $y_nfold $y_pfoldn] {
+foreach y [list $y_upper $y_nfold $y_pfoldn] {
     via via3 $x_fold $y
 }
 
@@ -346,11 +377,13 @@ foreach k {1 3} {
     set x [strip -$x_pcas 4 0.5 $k]
     pair via2 [expr {$x - 0.1}] [expr {$y_po1 - 0.15}] [expr {$x + 0.1}] [expr {$y_po1 + 0.15}]
 }
-# well tie for LU.a, which reaches vdd through the well itself
+# well tie for LU.a, strapped on metal2 up to the vdd rail
 pair nwell -23.4 23.43 -18.4 24.48
 pair hvnsd -22.7 24.05 -19.1 24.45
 pair hvnsc -22.6 24.17 -19.2 24.33
-pair metal1 -22.65 24.1 -19.15 24.4
+pair metal1 -23.65 24.1 -19.15 24.4
+pair via1 -23.6 24.15 -23.4 24.35
+pair metal2 -23.65 24.1 -23.35 45.5
 pair metal3 -23.0 [expr {$y_lp - 0.5}] -17.8 [expr {$y_lp + 0.5}]
 pair metal3 -22.1 [expr {$y_po1 - 0.5}] -19.9 [expr {$y_po1 + 0.5}]
 gate_bar -$x_pcas $y_pair 10 4 0.5 1
@@ -439,8 +472,9 @@ via via3 24.5 $y_on
 set y_sp1p_g [pad_y $y_p2 4 -1]
 pad_grow $x_sp1p $y_p2 4 -1 0.12
 stack24 $x_sp1p $y_sp1p_g
-rect metal4 29.35 [expr {$y_onb - 0.2}] 29.65 $y_sp1p_g
-via via3 29.5 $y_onb
+# the riser is mirrored beside outp, so both outputs see the same coupling to ota_onb
+pair metal4 29.35 [expr {$y_onb - 0.2}] 29.65 $y_sp1p_g
+pair via3 29.4 [expr {$y_onb - 0.1}] 29.6 [expr {$y_onb + 0.1}]
 
 # second stage loads
 set y_out 49.2

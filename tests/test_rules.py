@@ -37,8 +37,14 @@ def run_script(*paths):
     ("m1e_fail", "M1.e", "space 0.210 um < 0.22 um over a 5.000 um run"),
     ("m1e_nested", "M1.e", "at (100.605, 52.500) um: space 0.210 um < 0.22 um"),
     ("m2e_fail", "M2.e", "space 0.230 um < 0.24 um over a 5.000 um run"),
+    ("m2e_jog", "M2.e", "space 0.220 um < 0.24 um over a 5.000 um run"),
+    ("m2e_wide_jog", "M2.e", "space 0.220 um < 0.24 um over a 5.000 um run"),
     ("m4f_fail", "M4.f", "space 0.550 um < 0.6 um over a 20.000 um run"),
     ("tm2_fail", "TM2.bR", "space 4.500 um < 5 um over a 60.000 um run"),
+    ("tie_unwired", "tie.vss", "at (0.500, 0.500) um: substrate tie not wired to vss by metal"),
+    ("tie_on_vdd", "tie.vss", "at (0.500, 0.500) um: substrate tie not wired to vss by metal"),
+    ("well_tie_unwired", "tie.vdd", "at (13.500, 0.500) um: well tie not wired to vdd by metal"),
+    ("well_tie_other_well", "tie.vdd", "at (0.500, 0.500) um: well tie not wired to vdd"),
 ])
 def test_breaking_case_fails(cases, capsys, name, rule, message):
     assert rules.main([str(cases / f"{name}.gds")]) == 1
@@ -60,6 +66,7 @@ def test_breaking_case_fails(cases, capsys, name, rule, message):
     ("m1e_narrow", "M1.e", "none under 0.44 um"),
     ("m1e_short", "M1.e", "none under 0.44 um"),
     ("m2e_bound", "M2.e", "closest 0.240 um"),
+    ("m2e_jog_bound", "M2.e", "closest 0.240 um"),
     ("m2e_narrow", "M2.e", "none under 0.48 um"),
     ("m2e_short", "M2.e", "none under 0.48 um"),
     ("m4f_bound", "M4.f", "closest 0.600 um"),
@@ -68,6 +75,11 @@ def test_breaking_case_fails(cases, capsys, name, rule, message):
     ("tm2_bound", "TM2.bR", "closest 5.000 um"),
     ("tm2_narrow", "TM2.bR", "none under 10 um"),
     ("tm2_short", "TM2.bR", "none under 10 um"),
+    ("lu_nwell", "tie.vdd", "1 well tie, 1 on vdd"),
+    ("lu_near", "tie.vss", "2 substrate ties, 2 on vss"),
+    ("tie_wired", "tie.vss", "1 substrate tie, 1 on vss"),
+    ("well_tie_wired", "tie.vdd", "2 well ties, 2 on vdd"),
+    ("well_tie_source", "tie.vdd", "1 well tie, 0 on vdd, 1 on P+ in the same well"),
 ])
 def test_passing_case_passes(cases, name, rule, summary):
     found = results(cases / f"{name}.gds")
@@ -98,7 +110,7 @@ def test_script_exit_status(cases):
     mixed = run_script(cases / "lu_near.gds", cases / "tm2_fail.gds", cases / "not_gds.gds")
     assert mixed.returncode == 1
     assert f"error: can't read {cases / 'not_gds.gds'}" in mixed.stdout
-    assert "  TM2.bR TopMetal2 FAIL " in mixed.stdout
+    assert "  TM2.bR  TopMetal2 FAIL " in mixed.stdout
     assert mixed.stdout.splitlines()[-1] == "verdict: FAIL, 2 of 3 files, 1 violations"
 
     assert run_script().returncode == 2
