@@ -1,9 +1,12 @@
 SHELL := bash
 CONFIG := signoff/rolda.toml
 CORNER ?= tt
-BENCHES := func thd noise step loop wake enable supply offset powerup
-CROSSING_BENCHES := func thd step loop wake enable supply powerup
 PYTHON ?= python3
+BENCHES := $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("benches/rolda.benches.toml", "rb"))["bench"]))')
+# every testbench at once: signoff starts them in the order of their rows, and the
+# longest (enable) would otherwise start last
+JOBS ?= 12
+CROSSING_JOBS ?= 6
 DRAWN := rolda_ota rolda_cmfb
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -11,11 +14,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: benches
 
-benches:
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) | grep -v '^row ' || exit 1; \
-	done
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/rolda.sim.$$bench/spec/table.md; done | sort -u
+# signoff sim exits 1 on a failed run, a row with no value or a missed bound row
+benches: gds
+	@signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) \
+		--out build/benches; status=$$?; \
+	echo; cat build/benches/spec/table.md || status=1; \
+	exit $$status
 
 gds: $(DRAWN:%=build/gds/%.gds)
 
@@ -46,25 +50,33 @@ thd-record:
 results:
 	$(PYTHON) doc/results.py build/signoff doc/results.rst
 
-# outside CI: the disabled current of the last sign-off run again without the simulator's
-# rshunt, to give rshunt's share of it
-leakage:
-	@for corner in tt ff_hot; do \
-		run=build/signoff/rolda/spec/supply/$$corner; folder=build/leakage/$$corner; \
-		test -s $$run/run.sp || { echo "no supply run at $$corner: run signoff first"; exit 1; }; \
-		mkdir -p $$folder && cp $$run/run.sp $$run/cells.spice $$folder/; \
-		sed -i 's/ rshunt=1e12//' $$folder/run.sp; \
-		grep -q rshunt $$folder/run.sp && { echo "rshunt still set in $$folder/run.sp"; exit 1; }; \
-		(cd $$folder && SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/rolda/spice ngspice -b run.sp >run.log 2>&1) || exit 1; \
-		with=$$(grep '^idd_off_ua =' $$run/run.log); without=$$(grep '^idd_off_ua =' $$folder/run.log); \
-		test -n "$$with" -a -n "$$without" || { echo "no idd_off_ua at $$corner"; exit 1; }; \
-		echo "$$corner: with rshunt $${with#*= } uA, without $${without#*= } uA"; \
+# outside CI: the disabled current at tt and ff_hot, schematic and extracted, each run
+# once more without the simulator's rshunt. Without it the plain operating point fails
+# on the power-on detector's nA nodes, so that run takes it as the supplies ramp up
+leakage: gds
+	@mkdir -p build/leakage; for view in extracted schematic; do \
+		flag=$$([ $$view = schematic ] && echo --schematic); \
+		signoff sim $(CONFIG) supply --corner tt,ff_hot --samples 0 -j 2 $$flag \
+			--out build/leakage/$$view >build/leakage/$$view.log 2>&1 || true; \
+		for corner in tt ff_hot; do \
+			run=build/leakage/$$view/spec/supply/$$corner; folder=build/leakage/$$view-$$corner; \
+			test -s $$run/run.sp || { echo "no supply run for $$view at $$corner"; exit 1; }; \
+			mkdir -p $$folder && cp $$run/run.sp $$run/cells.spice $$folder/; \
+			sed -i 's/ rshunt=1e12//' $$folder/run.sp; \
+			sed -i 's/^\.control$$/.control\noptran 0 0 0 10n 30u 10u/' $$folder/run.sp; \
+			grep -q rshunt $$folder/run.sp && { echo "rshunt still set in $$folder/run.sp"; exit 1; }; \
+			(cd $$folder && SPICE_USERINIT_DIR=$(CURDIR)/build/leakage/$$view/spice ngspice -b run.sp >run.log 2>&1) || { echo "ngspice failed in $$folder"; exit 1; }; \
+			with=$$(grep '^idd_off_ua =' $$run/run.log); without=$$(grep '^idd_off_ua =' $$folder/run.log); \
+			test -n "$$with" -a -n "$$without" || { echo "no idd_off_ua for $$view at $$corner"; exit 1; }; \
+			echo "$$view $$corner: with rshunt $${with#*= } uA, without $${without#*= } uA"; \
+		done; \
 	done
 
-# outside CI: every crossing of supply, temperature and passives, written to doc/
+# outside CI: every crossing of supply, temperature and passives, judged by signoff run
+# and written to doc/
 crossings: gds
 	@mkdir -p build
-	signoff sim crossings/rolda_crossings.toml $(CROSSING_BENCHES) --samples 0 -j 6 \
+	signoff run crossings/rolda_crossings.toml -j $(CROSSING_JOBS) \
 		--out build/crossings | tee build/crossings.log; status=$${PIPESTATUS[0]}; \
 	$(PYTHON) crossings/table.py build/crossings/spec/values.csv doc/crossings.rst && exit $$status
 
