@@ -40,17 +40,19 @@ share the output pole.
    ibias ──► rolda_bias ◄── bias_on    rolda_cbias ◄── casc_on    ota_on ──► ota, cmfb, outsw
    en ─────► rolda_seq ──► bias_on, casc_on, ota_on (and complements)
 
-The technique that sets the macro apart is its sequenced, RC-filtered cascode bias
-(rolda_cbias). Each cascode gate line is fed from the bias generator through an rppd
-resistor into a cap_cmim, a low-pass with a time constant under 0.6 us that keeps supply
-noise off the cascode gates. The same low-pass releases the gates only after the
-mirrors have settled, and the amplifier's current sources start only once the cascodes
-are up, so each source finds its drain at the cascode's operating point.
+The cascode gate lines are the macro's distinguishing feature (rolda_cbias). Each one
+reaches its cascodes through an rppd resistor into a cap_cmim to its own rail, a
+low-pass of about 0.4 us that keeps supply noise and switching edges of the bias
+generator off the cascode gates. The same low-pass orders the wake. The gates are held
+at their rails while the mirrors settle, then rise through the filter, and the
+amplifier's current sources start only after about three time constants, when each
+source finds its drain at the cascode's operating point.
 
 The bias generator (rolda_bias) mirrors the 10 uA bench current into five 10 uA
 branches. The sequencer (rolda_seq) is a handful of hv CMOS gates with a Schmitt input,
 an off latch and two rppd and cap_cmim delays. The output switch (rolda_outsw) is a
-transmission gate of about 500 Ohm at 1.4 V.
+transmission gate of about 500 Ohm at 1.4 V. A power-on detector (rolda_por) is designed
+and characterised on its own, but is not yet part of the macro (Open items).
 
 Pins
 ----
@@ -237,15 +239,24 @@ with the cascode gates still moving, and a high pulse shorter than t1 never star
 amplifier.
 
 With en tied to a supply that ramps up, casc_on rises together with bias_on, because
-the sequencer has no supply detector. The macro still ends at its operating point
-(powerup_common_mode row).
+the sequencer has no supply detector yet. The macro still ends at its operating point
+(powerup_common_mode and powerup_awake rows). The detector rolda_por, meant to hold the
+off latch set until the supply is high enough, trips at 2.32 to 2.76 V rising on a
+20 ms ramp at every corner and crossing, with about 0.1 V of hysteresis, and draws 17
+to 63 nA (por_block testbench). On supply ramps of 1 and 10 us its ok output rises,
+falls back and rises again up to 16.6 us (tt) and 24.4 us (ss_cold) after the start,
+because its nA reference overshoots after the start-up and then settles slowly, so it
+is not placed in the sequencer.
 
 The outputs move by more than the project's bound of 100 mV during wake and after short
-en pulses (wake_excursion and enable_excursion rows, open). Two events cause it. At
-bias_on the held o1 lags the second-stage loads, and at ota_on the vcmfb line takes
-about 30 ns to charge from the error amplifier's diode while the tail and loads are
-already on, so the output common mode dips and then overshoots. Power-down cuts every
-control at once, which steps o1 and kicks each output through the Miller capacitor.
+en pulses (wake_excursion and enable_excursion rows, open). The wake and enable
+testbenches give the excursion of each edge. At bias_on o1 rises from vss to its
+operating voltage in about 100 ns while the outputs are undriven, and the charge goes
+through the Miller capacitors. At ota_on the vcmfb line charges from the error
+amplifier's diode while the tail and loads are already on, so the output common mode
+dips and then overshoots. At power-down o1 falls to vss in about 10 ns, again through
+the Miller capacitors. The design notes give the attempts at a cleaner hand-over and
+what each edge reached.
 
 Verilog-A model
 ---------------
@@ -311,8 +322,12 @@ pair are placed in common centroid with a dummy at each end. Each Miller capacit
 drawn as four cap_cmim units in parallel, because it is larger than the biggest unit
 that the kit's generator draws. The error amplifier's diode loads are one sink unit a
 side between dummies, mirrored about the centre of the cell, and are not in common
-centroid (see Open items). A rule script of the project checks latch-up tie distance
-(LU.b) and the wide-line spacing rules on both cells.
+centroid (see Open items). The inputs, the folding buses and the ota_onb line cross
+over at the centre of rolda_ota, so each net of a pair sees the same coupling, and the
+degeneration resistor of rolda_cmfb is four segments whose contact ends add up to the
+schematic's value. A rule script of the project checks latch-up tie distance (LU.b),
+that every well and substrate tie is wired by metal to its supply, and the wide-line
+spacing rules, on both cells.
 
 Reliability
 -----------
@@ -320,9 +335,10 @@ Reliability
 The hv devices are rated for 3.3 V across the gate oxide. Above 3.3 V of supply the
 gates of the power-down switches and of the sequencer's logic see the full supply, up
 to 3.6 V at the top of the range. No device in the signal path sees more than about
-2.5 V in operation. During the present wake hand-over at ss_cold, the cascode-load
-sources fall to about -0.8 V after casc_on, so the load devices briefly see more than
-the supply from drain to source (design review, "Review of the first cut", finding 15).
+2.5 V in operation. During the wake hand-over at ss_cold, the cascode-load sources fall
+below vss after casc_on (lp_min_v and ln_min_v of the wake testbench), so the load
+devices briefly see more than the supply from drain to source (design review, finding
+15).
 
 Untrimmed offset
 ----------------
@@ -348,18 +364,16 @@ Open items
 The open list (signoff/pending) holds these items:
 
 - The wake excursion (wake_excursion) misses the project's 100 mV bound at every
-  corner, with the figures in the results table. At ota_on the vcmfb sinks start about
-  30 ns after the tail and loads, and the output common mode dips and overshoots. Three
-  recorded attempts at the hand-over did not bring it under the bound (design notes,
-  "Wake and enable excursions still too large").
-- The excursion after short en pulses (enable_excursion) misses the same bound at every
-  corner, from the same hand-over at ota_on.
+  corner, with the figures in the results table, and so does the excursion after short
+  en pulses (enable_excursion). Eight recorded attempts at the hand-over brought each
+  edge under the bound in some attempt but never all four together (design notes,
+  "Wake and power-down hand-over").
 - The error amplifier's diode loads (cmfb_diode_centroid) are not in common centroid.
   Split into half-width stacks they no longer mirror into the 4 um sink fingers in the
   same ratio at every corner, which put the output common mode 10.4 mV (tt) and 33.5 mV
   (ss_cold) off vocm (powerup testbench, schematic, design notes, "Output common mode
   lost to the sink and diode geometry"). Common centroid needs two full units a side,
   twice the error amplifier's current.
-
-A revision of the wake hand-over is planned in the architecture ("Hand-over, planned
-revision"), and the wake and enable rows stay open until it is made.
+- The power-on detector (por_sequencer) is not in the sequencer, because of its double
+  rise on fast supply ramps (Power-down and wake).
+- The switched gain of -2 (gain2) is not built.

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, and a
-second review of the plan followed. Each finding is kept here with its failing case,
-its severity, the fix or the reason there is none, and the testbench that covers it.
-Figures quoted come from the schematic at tt unless a corner is named, in the run
-given in the last column.
+The architecture was reviewed against the specification before any circuit was drawn,
+and again after the first review's fixes, after the first cut was measured, and before
+the hand-over was revised. Each finding is kept here with its failing case, its
+severity, the fix or the reason there is none, and the testbench that covers it.
+Figures quoted come from the schematic at tt unless a corner is named, in the run given
+in the last column.
 
 First review
 ------------
@@ -132,10 +133,14 @@ Review of the first cut
 The first cut was measured in its sign-off run, at the corner crossings and by second
 methods for THD, settling, noise, loop gain and supply current, and a proposed change
 to the wake hand-over (first-stage sources and the vcmfb line started at casc_on) was
-reviewed with it. The proposal was dropped. Findings 10 to 15 are conditions of the
-planned revision of the hand-over in the architecture ("Hand-over, planned revision"),
-which waits for the drawn core and the model, so the wake and enable excursions stay
-open until then.
+reviewed with it. The proposal was dropped, and findings 10 to 15 became conditions
+for a revised hand-over. The revision has not been reached: the attempts and what each
+edge gave are in the design notes ("Wake and power-down hand-over"), and the first cut
+stays in the product. The wake and enable testbenches print the excursion of each edge
+(bias_on, casc_on, ota_on and, in the enable testbench, power-down), the least
+saturation margin of the first-stage sources from t1 onwards and the range of every
+internal node of the amplifier, at every corner, so each finding below has a figure of
+its own.
 
 .. list-table::
    :header-rows: 1
@@ -151,48 +156,57 @@ open until then.
        conduct first, 120 uA must leave vo1_rep, which the replica and the hold mirror
        supply only 45 uA of, and the shorted outputs rise at about 19 V/us.
      - blocker (proposal)
-     - Proposal dropped. The revision needs an o1 hold that sources and sinks 150 uA
-       with under 20 mV of error.
-     - ``wake``: ``excursion_mv`` from the enable edge (row ``wake_excursion``, open).
+     - Proposal dropped. The sources still start at ota_on. Attempts 1, 2 and 5 of the
+       design notes started them at casc_on with a 20 um hold, and the casc_on edge
+       read 355 to 676 mV.
+     - ``wake``: ``excursion_casc_on_mv`` and ``excursion_mv`` (row ``wake_excursion``,
+       open).
    * - 11
      - The vcmfb line connected at a hand-over edge takes about 30 ns to charge from the
        10 uA diode, and the hold mirror on the same line stops meanwhile, moving the
        output common mode about 7.5 mV for each microampere it had drawn.
      - serious
-     - In the revision no gate line charges at a hand-over edge.
-     - ``wake`` (row ``wake_excursion``, open).
+     - Not fixed in the product, where vcmfb still connects at ota_on. Attempt 6 of the
+       design notes connects it at bias_on, which removed the hold mirror's collapse at
+       the later edge.
+     - ``wake``: ``excursion_ota_on_mv`` (row ``wake_excursion``, open).
    * - 12
      - en low for 30 or 80 ns: o1 steps from about 1 V to vss while the drivers and
        loads are cut, so each output steps by 0.4 to 0.5 V through Cc.
      - serious
-     - In the revision power-down runs in the reverse order of wake.
-     - ``enable``: ``excursion_mv`` after each low pulse (row ``enable_excursion``,
-       open).
+     - Not fixed in the product. Cutting the Miller capacitors at power-down with their
+       inner plates held at ibias (attempts 1 and 5) brought the power-down edge to 10
+       to 56 mV.
+     - ``enable``: ``excursion_power_down_mv`` and ``excursion_2ns_mv``,
+       ``excursion_30ns_mv``, ``excursion_80ns_mv`` (row ``enable_excursion``, open).
    * - 13
      - Proposal at ss_cold: first-stage sources started before the cascodes conduct
        face half their current, and the folding node and load sources sit near 0 V across
        them for about 0.3 us.
      - serious
-     - The sources keep starting at ota_on into settled cascodes. The revision holds the
-       internal nodes near their operating voltages.
-     - ``wake``: ``sat_margin_mv`` (row ``wake_saturation``).
+     - The sources keep starting at ota_on into settled cascodes.
+     - ``wake``: ``sat_margin_mv`` after ota_on (row ``wake_saturation``) and
+       ``sat_margin_t1_mv`` from t1, reported; ``enable``: ``sat_margin_t1_mv``.
    * - 14
      - A 100 us supply ramp with en tied high: no falling en sets the off latch, so
        ota_on follows once the logic works near 1.6 V, and at ss_cold the outputs follow
        vdd up.
      - minor
-     - The revision adds a power-on detector under 0.2 uA that holds the off latch. Today
-       the macro still ends at its operating point.
-     - ``powerup``: ``cm_error_mv`` (row ``powerup_common_mode``). The sequence order
-       during the ramp has no row yet (design notes, "Sequence order during a supply
-       ramp").
+     - A power-on detector (rolda_por, 17 to 63 nA) is designed but not yet placed,
+       because its ok output rises twice on 1 and 10 us supply ramps (open item
+       por_sequencer). The macro still ends at its operating point.
+     - ``powerup``: ``cm_error_mv`` and ``ota_on_end`` (rows ``powerup_common_mode``
+       and ``powerup_awake``) with en tied to a supply ramped over 10 us at every
+       corner; ``por_block``: ``ok_rises_1us``, ``ok_rises_10us``, ``ok_rises_100us``.
    * - 15
      - ss_cold wake: the cascode-load sources fall to -0.8 V after casc_on, because the
        loads are off and the PMOS cascodes cut off, so the load device sees 3.8 V and
        the node must charge 3 V at ota_on.
      - serious
-     - The revision holds the internal nodes near their operating voltages.
-     - ``wake``, with the range of every internal node of the amplifier, in the revision.
+     - Not fixed in the product. With the gate lines live from bias_on (attempts 6 and
+       7) lp and ln stay at the supply until the cascodes conduct.
+     - ``wake`` and ``enable``: ``lp_min_v``, ``ln_min_v`` and the range of every other
+       internal node.
    * - 16
      - An ASCII rawfile cut 7 bytes from its end loses the last value's exponent and
        was read without error, an order of magnitude off.
@@ -224,3 +238,74 @@ with backward Euler, trapezoidal and second-order gear integration at 5, 1 and 0
 steps, 11.5 dB higher at 200 kHz and 14 dB lower at half amplitude), settling (53.6 to
 55.6 ns by every method), noise (48.5 uV, of which the gain network gives 25.1 uV),
 both phase margins at a second break point, and the enabled current (0.817 mA).
+
+Review of the hand-over revision and of the gain of -2
+-----------------------------------------------------
+
+The wake and enable testbenches of the extracted core were rerun with the internal nodes
+saved, and runs with ideal elements isolated each move of the outputs. The conditions
+for the revised hand-over and the section on a gain of -2 were then reviewed against
+the specification. Findings 24 and 25 belong to the gain of -2, which is not built yet
+(open item gain2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - tt, wake at 0 V: o1 rises from vss to 0.67 V in about 100 ns at bias_on with the
+       outputs undriven (+283 mV), en fall drops o1 0.9 V in 10 ns (-401 mV), and with
+       ideal versions of the other fixes 320 mV remained at bias_on.
+     - blocker
+     - Not fixed in the product. Holding o1 at ibias in power-down, with the drivers
+       switched at their sources, brought bias_on to 23 to 31 mV (design notes,
+       attempts 6 and 7).
+     - ``wake``: ``excursion_bias_on_mv``; ``enable``: ``excursion_power_down_mv``.
+   * - 20
+     - tt, enable at +1.5 V, en falls with the outputs at 0.65 and 2.15 V: the 500 Ohm
+       short joins them in about 1.2 ns, which would need 1.3 mA a side through Cc.
+     - serious
+     - Not fixed in the product.
+     - ``enable`` at +1.5 V: ``excursion_power_down_mv``.
+   * - 21
+     - tt, ota_on: a drain switch that held a vcmfb sink at zero drain voltage releases
+       about 34 fC a side onto vcmfb, which jumps 0.14 V for about 7 ns.
+     - serious
+     - No series switch was placed on the sinks. Attempt 1 started the sources from
+       casc_on with the gate lines biased, for 21 to 42 mV at ota_on.
+     - ``wake``: ``excursion_ota_on_mv``.
+   * - 22
+     - ss_cold, en low for 2 ns: settling after the pulse is 3.15 us, and a power-down
+       ramp sized at ff_hot would push it to 5.3 us.
+     - serious
+     - Power-down is still immediate, so the settling is that of a wake.
+     - ``enable``: ``settle_2ns_us``, ``settle_30ns_us`` and ``settle_80ns_us`` at
+       every corner (row ``enable_settling``).
+   * - 23
+     - ss_cold, vdd steady at 3.0 V: a detector set near 2.8 V at tt moves to about 3.5 V
+       over the thresholds' spread, so the macro never wakes.
+     - serious
+     - rolda_por trips between 2.32 and 2.76 V rising on a 20 ms ramp at every corner
+       and crossing, with about 0.1 V of hysteresis, above the 2.30 V (ss_cold) and
+       1.95 V (ff_hot) at which a wake still completes. It is not yet in the macro
+       (finding 14).
+     - ``por_block``: ``headroom_v`` (row ``por_headroom``) and ``idd_full_ua`` (row
+       ``por_current``) at every corner; ``powerup`` at ss_cold, 3.0 V, without the
+       detector.
+   * - 24
+     - Gain of -2 at ff_hot: the OTA's flicker noise limits the dynamic range near
+       83 dB, and larger vcmfb sinks would cut the common-mode margin to 51 degrees.
+     - serious
+     - Not built (open item gain2).
+     - None yet.
+   * - 25
+     - Gain of -2 at ff_hot: three transmission gates add 0.5 to 0.7 pF at each summing
+       node and take the differential margin to about 59 degrees with Cf at 0.25 pF.
+     - minor
+     - Not built (open item gain2).
+     - None yet.

@@ -100,22 +100,22 @@ margin of the loop that each one closes.
 | cell | size (um) | area (um2) | layout |
 |---|---|---|---|
 | rolda_ota | 75.80 x 98.59 | 7473 | [doc/rolda_ota_layout.png](doc/rolda_ota_layout.png) |
-| rolda_cmfb | 20.74 x 47.13 | 977 | [doc/rolda_cmfb_layout.png](doc/rolda_cmfb_layout.png) |
+| rolda_cmfb | 24.92 x 34.67 | 864 | [doc/rolda_cmfb_layout.png](doc/rolda_cmfb_layout.png) |
 
-The core is 8450 um2. The input pair, the folding sinks and the error pair are in
+The core is 8337 um2. The input pair, the folding sinks and the error pair are in
 common centroid with dummies at both ends. The error amplifier's diode loads are one
 sink unit a side between dummies, because halving them broke their ratio to the sinks
-(see the design notes). `layout/rules.py` checks LU.b and the wide-line spacing rules
-on both cells. The corner crossings of supply, temperature and passives are in
+(see the design notes). `layout/rules.py` checks LU.b, that every well and substrate
+tie is wired to its supply, and the wide-line spacing rules on both cells. The corner crossings of supply, temperature and passives are in
 `doc/crossings.rst`.
 
 ## Set-up
 
 ```
-make            # the main testbenches at tt, with their table of results
+make            # the GDS, then every testbench at tt with its table, failing if a run fails or a row misses or has no figure
 make gds        # the drawn cells, from layout/*.tcl into build/gds
 make test       # GDS, the layout rule script, pytest, then signoff run on every configuration
-make crossings  # every testbench at the corner crossings, written to doc/crossings.rst
+make crossings  # the testbenches at the corner crossings, judged by signoff run and written to doc/crossings.rst
 make pictures   # the layout pictures in doc/
 make thd-record # the model's THD over amplitude and frequency, written to doc/thd_record.*
 make figures    # the datasheet's curves in doc/, from the last sign-off run
@@ -139,6 +139,6 @@ that failed is on the open list in `signoff/pending`.
 
 - `doc/datasheet.rst`: the datasheet, with every row at tt, ss_cold and ff_hot and its source.
 - `doc/thd_record.rst`: the model's THD against amplitude and frequency.
-- `doc/design_review.rst`: the findings of the plan's reviews, with their fixes and tests.
+- `doc/design_review.rst`: the findings of the design reviews, with their fixes and tests.
 - `doc/design_notes.rst`: the design failures met, with cause and fix.
 - `doc/crossings.rst`: every testbench at the crossings of supply, temperature and passives.
