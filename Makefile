@@ -51,8 +51,8 @@ results:
 	$(PYTHON) doc/results.py build/signoff doc/results.rst
 
 # outside CI: the disabled current at tt and ff_hot, schematic and extracted, each run
-# once more without the simulator's rshunt. Without it the plain operating point fails
-# on the power-on detector's nA nodes, so that run takes it as the supplies ramp up
+# once more without the simulator's rshunt, with the operating point taken as the
+# supplies ramp up, because without rshunt a plain one failed on nodes of a few nA
 leakage: gds
 	@mkdir -p build/leakage; for view in extracted schematic; do \
 		flag=$$([ $$view = schematic ] && echo --schematic); \

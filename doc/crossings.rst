@@ -1,12 +1,16 @@
 Corner crossings
 ================
 
-This file is written by ``make crossings`` (crossings/table.py), which runs the
-testbenches below once at each crossing of the supply, temperature and passive
-ranges, outside CI, and judges each figure against the bound of the row of the
-same name in the sign-off configuration. The run labels its figures schematic,
-because the other blocks are simulated from their schematics, while rolda_ota and rolda_cmfb
-are simulated from their extracted layouts (wiring capacitance only).
+The testbenches are run once at each crossing of the supply, temperature and
+passive ranges below, outside CI, by ``make crossings``. The run is
+``signoff run crossings/rolda_crossings.toml``, which judges every figure against
+its row. The rows carry the bounds of the rows of the same name in
+signoff/rolda.limits.toml and signoff/rolda.toml, and the verdict with every miss
+is in the run's report (build/crossings/report.json).
+The run labels its figures schematic, because the other blocks are simulated
+from their schematics, while rolda_ota and rolda_cmfb are simulated from
+their extracted layouts (wiring capacitance only).
+This file is generated from the run's values by crossings/table.py.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -82,51 +86,60 @@ are simulated from their extracted layouts (wiring capacitance only).
      - -106
      - -111.1
      - -105.5
+   * - dynamic_range
+     - 82 at least dB
+     - 85.5
+     - 86.17
+     - 88.59
+     - 88.19
+     - 85.87
+     - 88.29
+     - 85.77
    * - settling
      - 250 at most ns
-     - 73.9
-     - 49.2
-     - 47.51
-     - 49.29
-     - 71.51
-     - 57.96
-     - 62.16
+     - 73.81
+     - 49.11
+     - 47.39
+     - 49.22
+     - 71.44
+     - 57.92
+     - 62.06
    * - pm_differential
      - 55 at least deg
-     - 77.59
-     - 73.3
-     - 76.86
-     - 76.35
-     - 78.24
-     - 78.98
-     - 76.08
+     - 77.56
+     - 73.26
+     - 76.82
+     - 76.32
+     - 78.21
+     - 78.95
+     - 76.05
    * - pm_common_mode
      - 55 at least deg
-     - 71.62
-     - 64.98
-     - 69.01
-     - 68.83
-     - 71.76
-     - 72.06
-     - 68.97
+     - 71.44
+     - 64.71
+     - 68.76
+     - 68.59
+     - 71.6
+     - 71.87
+     - 68.75
    * - cm_loop_gain_lf
      - reported dB
-     - 75.31
-     - 74.79
-     - 76.86
-     - 75.64
-     - 74.87
-     - 75.93
-     - 75.14
+     - 75.44
+     - 74.94
+     - 77.03
+     - 75.81
+     - 75
+     - 76.09
+     - 75.28
    * - wake
      - 5 at most us
-     - 3.062
-     - 2.206
-     - 1.921
-     - 1.947
-     - 3.03
-     - 2.548
-     - 2.385
+     - 3.061
+     - 2.204
+     - 1.919
+     - 1.945
+     - 3.028
+     - 2.547
+     - 2.384
    * - cascode_filter
      - 0.6 at most us
      - 0.5101
@@ -138,58 +151,58 @@ are simulated from their extracted layouts (wiring capacitance only).
      - 0.4408
    * - wake_excursion
      - 100 at most mV
-     - 547.9 (missed)
-     - 506.2 (missed)
-     - 320.9 (missed)
-     - 479.6 (missed)
-     - 518.6 (missed)
-     - 344 (missed)
-     - 495.3 (missed)
+     - 548.2
+     - 509
+     - 329.7
+     - 478.2
+     - 522.3
+     - 343.6
+     - 498.7
    * - wake_saturation
      - 0 at least mV
-     - 44.02
-     - 54.05
-     - 36.73
-     - 22.86
-     - 59.58
-     - 29.81
-     - 51.99
+     - 43.59
+     - 53.24
+     - 35.61
+     - 22.28
+     - 59.01
+     - 29.45
+     - 50.95
    * - enable_excursion
      - 100 at most mV
-     - 525.8 (missed)
-     - 441.2 (missed)
-     - 385 (missed)
-     - 503.8 (missed)
-     - 462.9 (missed)
-     - 420 (missed)
-     - 465.5 (missed)
+     - 527.8
+     - 446.6
+     - 385.2
+     - 502.1
+     - 469.3
+     - 420.4
+     - 471.3
    * - enable_settling
      - 5 at most us
-     - 3.054
-     - 2.201
-     - 2.116
-     - 2.157
-     - 3.024
-     - 2.802
-     - 2.378
+     - 3.053
+     - 2.2
+     - 2.115
+     - 2.153
+     - 3.023
+     - 2.798
+     - 2.377
    * - enable_short_high
      - 0.5 at most V
-     - 0.001749
-     - 0.001719
-     - 0.002193
-     - 0.001877
-     - 0.001868
-     - 0.00186
+     - 0.00175
+     - 0.001718
+     - 0.002195
+     - 0.001876
+     - 0.001867
+     - 0.001859
      - 0.001701
    * - idd_disabled
      - 1 at most uA
-     - 0.002595
-     - 0.004132
-     - 0.002739
-     - 0.002242
-     - 0.005162
-     - 0.002236
-     - 0.00327
+     - 0.002582
+     - 0.004121
+     - 0.002726
+     - 0.002228
+     - 0.005149
+     - 0.002223
+     - 0.003258
    * - idd_enabled
      - 1 at most (reported) mA
      - 0.8051
@@ -201,28 +214,46 @@ are simulated from their extracted layouts (wiring capacitance only).
      - 0.823
    * - powerup_common_mode
      - 20 at most mV
-     - 0.075
+     - 0.077
      - 0.127
-     - 7.869
-     - 4.901
-     - 2.392
-     - 5.064
-     - 1.417
-
-Misses
-------
-
-- wake_excursion at ss_3v0_hot: 547.9 mV, limit 100 at most
-- wake_excursion at ff_3v0_hot: 506.2 mV, limit 100 at most
-- wake_excursion at ff_3v6_cold: 320.9 mV, limit 100 at most
-- wake_excursion at ss_3v0_cold_bcs: 479.6 mV, limit 100 at most
-- wake_excursion at ff_3v6_hot_wcs: 518.6 mV, limit 100 at most
-- wake_excursion at sf_3v0_cold: 344 mV, limit 100 at most
-- wake_excursion at fs_3v6_hot: 495.3 mV, limit 100 at most
-- enable_excursion at ss_3v0_hot: 525.8 mV, limit 100 at most
-- enable_excursion at ff_3v0_hot: 441.2 mV, limit 100 at most
-- enable_excursion at ff_3v6_cold: 385 mV, limit 100 at most
-- enable_excursion at ss_3v0_cold_bcs: 503.8 mV, limit 100 at most
-- enable_excursion at ff_3v6_hot_wcs: 462.9 mV, limit 100 at most
-- enable_excursion at sf_3v0_cold: 420 mV, limit 100 at most
-- enable_excursion at fs_3v6_hot: 465.5 mV, limit 100 at most
+     - 7.718
+     - 4.808
+     - 2.353
+     - 4.971
+     - 1.392
+   * - offset
+     - reported mV, sigma of 10 samples
+     - 3.202
+     - 3.261
+     - 3.272
+     - 3.196
+     - 3.289
+     - 3.254
+     - 3.224
+   * - por_headroom
+     - 0 at least V
+     - 0.09802
+     - 0.3713
+     - 0.5941
+     - 0.2987
+     - 0.3681
+     - 0.4946
+     - 0.1863
+   * - por_current
+     - 0.2 at most uA
+     - 0.051
+     - 0.05768
+     - 0.02177
+     - 0.01687
+     - 0.06337
+     - 0.01735
+     - 0.06011
+   * - powerup_awake
+     - 2.7 at least V
+     - 3
+     - 3
+     - 3.6
+     - 3
+     - 3.6
+     - 3
+     - 3.6

@@ -353,10 +353,38 @@ Disabled current
 
 The disabled current (idd_disabled row) is taken with the simulator's rshunt of
 1e12 Ohm from every node to ground, which the configuration sets for convergence.
-``make leakage`` reruns the supply testbench of the sign-off run without it. At tt
-it reads 2.489 nA against 2.492 nA with rshunt, and at ff_hot 5.161 nA against
-5.164 nA (extracted core), so rshunt carries about 3 pA, 0.1 % of the figure, and the
-rest is the macro's own leakage. The limit is 1 uA at ff_hot.
+``make leakage`` runs the supply testbench at tt and ff_hot in both views, and then
+each run once more without rshunt, with its operating point taken as the supplies ramp
+up. Most of the figure at tt is
+rshunt's, which carries about 3.3 pA from every node held at vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - View
+     - Corner
+     - With rshunt (nA)
+     - Without rshunt (nA)
+   * - extracted core
+     - tt
+     - 2.48
+     - 0.17
+   * - extracted core
+     - ff_hot
+     - 5.15
+     - 2.64
+   * - schematic
+     - tt
+     - 1.20
+     - 0.17
+   * - schematic
+     - ff_hot
+     - 4.38
+     - 3.26
+
+The limit is 1 uA at ff_hot, about 190 times the largest figure. The power-on detector,
+not yet in the macro, would add 17 to 63 nA.
 
 Open items
 ----------

@@ -134,6 +134,17 @@ Numerics and testbenches
      - 10 ns steps too long there.
      - 5 ns steps, for 76.9 and 68.8 degrees.
      - ``make crossings``.
+   * - rshunt's share of the disabled current misread
+     - ``make leakage`` gave 2.489 nA without rshunt against 2.492 nA with it at tt,
+       while a count of the nodes held at vdd gave about 1 nA through rshunt.
+     - Not found. The present target, on the netlists of this release, reads 0.17 nA
+       without rshunt at tt with a plain operating point and with one taken as the
+       supplies ramp up alike.
+     - The target was rewritten to run both views itself and to take the operating
+       point as the supplies ramp up, which converged where a plain one failed on a
+       netlist with more nA nodes: 0.17 nA without rshunt against 2.48 nA with it at tt
+       (extracted core).
+     - ``make leakage``.
    * - Saturation margin needs named devices
      - No value for wake, cascode_filter and wake_saturation with the core extracted.
      - The extracted netlist has one device a finger with names of Magic's choosing.

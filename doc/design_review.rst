@@ -218,11 +218,11 @@ its own.
      - The disabled supply figure is mostly the simulator's shunt: 1.2 nA at tt with
        rshunt = 1e12 on about 300 nodes against 0.03 nA without it.
      - minor
-     - The margin to the 1 uA limit is over 200 times either way. With the extracted
-       core, ``make leakage`` reruns the supply testbench without rshunt, and rshunt
-       carries only about 3 pA (2.492 against 2.489 nA at tt, 5.164 against 5.161 nA at
-       ff_hot), so the figure is now the macro's own leakage. The README and datasheet
-       give that share.
+     - The margin to the 1 uA limit is about 190 times either way. ``make leakage``
+       runs the supply testbench in both views with and without rshunt. With the
+       extracted core it reads 2.48 against 0.17 nA at tt and 5.15 against 2.64 nA at
+       ff_hot, so rshunt carries most of the tt figure. An earlier form of the target
+       gave a difference of only 3 pA, for a cause not found, and is replaced. The datasheet gives every figure once.
      - ``supply``: ``idd_off_ua`` (row ``idd_disabled``), and ``make leakage``.
    * - 18
      - The common-mode path through the gain network is positive feedback: a rise of

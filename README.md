@@ -47,43 +47,44 @@ The amplifier (rolda_ota) and its error amplifier (rolda_cmfb) are drawn, and ev
 figure marked extracted comes from the run `signoff run signoff/rolda.toml` with both
 cells extracted by Magic (wiring capacitance only) and the other blocks simulated from
 their schematics. Its figures are in build/signoff/rolda/spec/values.csv, at the
-corner named. The schematic figures are from the same command before the cells were
-drawn. Figures marked model come from the Verilog-A model in the model testbench of the
-same run. `make`, or `signoff sim signoff/rolda.toml BENCH --corner CORNER`, reruns one
-testbench. Rows marked open miss their limit and are listed in `signoff/pending`.
+corner named, and the datasheet's results table (doc/results.rst) is generated from
+them. Figures marked model come from the Verilog-A model in the model testbench of the
+same run, and the power-on detector, not yet part of the macro, is simulated alone from
+its schematic. `make` reruns every testbench at tt, and `signoff sim signoff/rolda.toml
+BENCH --corner CORNER` one of them. Rows marked open miss their limit and are listed in
+`signoff/pending`, so `make` exits non-zero while they stay open.
 
 | row | limit | view | tt | ss_cold | ff_hot | testbench |
 |---|---|---|---|---|---|---|
 | differential gain (V/V) | -1.03 to -0.97 | extracted | -0.9994 | -1.0077 | -0.9896 | func |
 | THD at 3.0 Vpp, 50 kHz (dB) | -74 at most | extracted | -108.4 | -110.9 | -105.3 | thd |
-| | | schematic | -108.5 | -110.9 | -105.4 | |
-| THD, 10 mismatch samples at tt, worst (dB) | -74 at most | extracted | -107.1 | | | thd |
+| THD, 10 mismatch samples at tt, worst (dB) | -74 at most | extracted | -107.3 | | | thd |
 | dynamic range, 10 Hz to 1 MHz (dB) | 82 at least | extracted | 86.8 | 87.9 | 86.2 | noise |
-| settling of a 1.5 V step to 0.5 mV (ns) | 250 at most | extracted | 60.3 | 69.3 | 48.5 | step |
-| | | schematic | 55.6 | 65.8 | 55.4 | |
-| differential phase margin (deg) | 55 at least | extracted | 77.3 | 82.0 | 73.4 | loop |
-| | | schematic | 76.1 | 80.6 | 72.2 | |
-| common-mode phase margin (deg) | 55 at least | extracted | 70.6 | 74.9 | 65.0 | loop |
-| | | schematic | 71.7 | 75.9 | 66.2 | |
-| common-mode loop gain at 1 Hz (dB) | reported | extracted | 76.2 | 75.4 | 75.0 | loop |
-| wake to 0.5 mV (us) | 5 at most | extracted | 2.46 | 3.09 | 2.16 | wake |
+| settling of a 1.5 V step to 0.5 mV (ns) | 250 at most | extracted | 60.2 | 69.3 | 48.4 | step |
+| differential phase margin (deg) | 55 at least | extracted | 77.3 | 81.9 | 73.3 | loop |
+| common-mode phase margin (deg) | 55 at least | extracted | 70.3 | 74.7 | 64.8 | loop |
+| common-mode loop gain at 1 Hz (dB) | reported | extracted | 76.4 | 75.6 | 75.1 | loop |
+| wake to 0.5 mV (us) | 5 at most | extracted | 2.45 | 3.09 | 2.16 | wake |
 | cascode filter time constant (us) | 0.6 at most | extracted | 0.415 | 0.459 | 0.369 | wake |
-| least saturation margin of the OTA sources after ota_on (mV) | 0 at least | extracted | 49 | 25 | 49 | wake |
-| | | schematic | 61 | 39 | 53 | |
-| output excursion on wake (mV), open | 100 at most | extracted | 400 | 324 | 541 | wake |
-| | | schematic | 299 | 314 | 453 | |
-| output excursion after short en pulses (mV), open | 100 at most | extracted | 406 | 436 | 484 | enable |
-| settling after short en pulses to 0.5 mV (us) | 5 at most | extracted | 2.44 | 3.15 | 2.15 | enable |
-| output common mode after a 10 us supply ramp, error (mV) | 20 at most | extracted | 2.5 | 5.7 | 2.1 | powerup |
+| least saturation margin of the OTA sources after ota_on (mV) | 0 at least | extracted | 48 | 24 | 48 | wake |
+| output excursion on wake (mV), open | 100 at most | extracted | 404 | 324 | 545 | wake |
+| output excursion after short en pulses (mV), open | 100 at most | extracted | 413 | 436 | 491 | enable |
+| settling after short en pulses to 0.5 mV (us) | 5 at most | extracted | 2.44 | 3.14 | 2.15 | enable |
+| output common mode after a 10 us supply ramp, error (mV) | 20 at most | extracted | 2.5 | 5.6 | 2.0 | powerup |
+| ota_on at the end of the supply ramp run (V) | 2.7 at least | extracted | 3.3 | 3.0 | 3.6 | powerup |
 | enabled supply current (mA) | 1.0 at most (tt) | extracted | 0.817 | | | supply |
 | disabled supply current (uA) | 1 at most | extracted | 0.0025 | 0.0022 | 0.0052 | supply |
-| input offset, sigma of 10 samples (mV) | reported | extracted | 3.23 | | | offset |
-| model THD against transistor THD, 3.0 Vpp, 50 kHz (dB) | 3 at most | model, extracted | 0.94 | 0.40 | 0.73 | model |
-| model THD, 3.0 Vpp, 50 kHz (dB) | | model | -109.3 | -111.3 | -106.1 | model |
+| input offset, sigma of 10 samples (mV) | reported | extracted | 3.24 | | | offset |
+| model THD against transistor THD, 3.0 Vpp, 50 kHz (dB) | 3 at most | model, extracted | 0.68 | 0.51 | 0.47 | model |
+| model THD, 3.0 Vpp, 50 kHz (dB) | | model | -109.1 | -111.4 | -105.8 | model |
+| power-on detector, rising trip below 3.0 V less hysteresis (V) | 0 at least | schematic | 0.323 | 0.299 | 0.365 | por_block |
+| power-on detector current (uA) | 0.2 at most | schematic | 0.038 | 0.017 | 0.063 | por_block |
 
 The disabled current is taken with the simulator's rshunt (1e12 Ohm from every node to
-ground, set in the configuration to help convergence). `make leakage` reruns the supply
-testbench without it, and rshunt carries about 3 pA of the figure at tt and ff_hot.
+ground, set in the configuration to help convergence). `make leakage` runs the supply
+testbench in both views again without it: the extracted core then reads 0.17 nA at tt
+and 2.64 nA at ff_hot, so most of the tt figure is rshunt's (datasheet, "Disabled
+current").
 
 The model rows come from the model testbench, which characterises the extracted core in
 the macro at each corner, fits the Verilog-A model `model/rolda_ota.va` to it, and runs
@@ -112,7 +113,7 @@ tie is wired to its supply, and the wide-line spacing rules on both cells. The c
 ## Set-up
 
 ```
-make            # the GDS, then every testbench at tt with its table, failing if a run fails or a row misses or has no figure
+make            # the GDS, then every testbench at tt with its table; exits non-zero if a run fails, a figure is missing or a row misses, open rows included
 make gds        # the drawn cells, from layout/*.tcl into build/gds
 make test       # GDS, the layout rule script, pytest, then signoff run on every configuration
 make crossings  # the testbenches at the corner crossings, judged by signoff run and written to doc/crossings.rst
@@ -120,7 +121,7 @@ make pictures   # the layout pictures in doc/
 make thd-record # the model's THD over amplitude and frequency, written to doc/thd_record.*
 make figures    # the datasheet's curves in doc/, from the last sign-off run
 make results    # the datasheet's table of results, doc/results.rst, from the last sign-off run
-make leakage    # the disabled current without the simulator's rshunt
+make leakage    # the disabled current at tt and ff_hot in both views, with and without the simulator's rshunt
 make xschem-netlist  # the xschem top level as a netlist in build/xschem
 ```
 
