@@ -107,8 +107,8 @@ The core is 8337 um2. The input pair, the folding sinks and the error pair are i
 common centroid with dummies at both ends. The error amplifier's diode loads are one
 sink unit a side between dummies, because halving them broke their ratio to the sinks
 (see the design notes). `layout/rules.py` checks LU.b, that every well and substrate
-tie is wired to its supply, and the wide-line spacing rules on both cells. The corner crossings of supply, temperature and passives are in
-`doc/crossings.rst`.
+tie is wired to its supply, and the wide-line spacing rules on both cells. The corner
+crossings of supply, temperature and passives are in `doc/crossings.rst`.
 
 ## Set-up
 
@@ -142,4 +142,4 @@ that failed is on the open list in `signoff/pending`.
 - `doc/thd_record.rst`: the model's THD against amplitude and frequency.
 - `doc/design_review.rst`: the findings of the design reviews, with their fixes and tests.
 - `doc/design_notes.rst`: the design failures met, with cause and fix.
-- `doc/crossings.rst`: every testbench at the crossings of supply, temperature and passives.
+- `doc/crossings.rst`: every row's testbench (all but the model and sequencer testbenches) at the crossings of supply, temperature and passives.
