@@ -57,7 +57,8 @@ leakage: gds
 	@mkdir -p build/leakage; for view in extracted schematic; do \
 		flag=$$([ $$view = schematic ] && echo --schematic); \
 		signoff sim $(CONFIG) supply --corner tt,ff_hot --samples 0 -j 2 $$flag \
-			--out build/leakage/$$view >build/leakage/$$view.log 2>&1 || true; \
+			--out build/leakage/$$view >build/leakage/$$view.log 2>&1 \
+			|| { tail -n 5 build/leakage/$$view.log; exit 1; }; \
 		for corner in tt ff_hot; do \
 			run=build/leakage/$$view/spec/supply/$$corner; folder=build/leakage/$$view-$$corner; \
 			test -s $$run/run.sp || { echo "no supply run for $$view at $$corner"; exit 1; }; \

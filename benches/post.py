@@ -58,13 +58,13 @@ def excursion(t, y, t_from, common, t_to=None, span_from=None):
     The span is taken from span_from (t_from unless given) to the end of the record,
     and the move is looked for between t_from and t_to."""
     span_start = t_from if span_from is None else span_from
+    window = (t >= t_from) & (t < (t[-1] + 1 if t_to is None else t_to))
+    if not window.any() or span_start > t[-1]:
+        raise SystemExit(f"no samples from {min(t_from, span_start):.4g} s on")
     final = settle.final_value(t, y)
     start = y[t >= span_start][0]
     low = min(start, final, common)
     high = max(start, final, common)
-    window = (t >= t_from) & (t < (t[-1] + 1 if t_to is None else t_to))
-    if not window.any():
-        raise SystemExit(f"no samples between {t_from:.4g} and {t_to:.4g} s")
     return float(max(np.max(y[window]) - high, low - np.min(y[window]), 0.0))
 
 
@@ -240,8 +240,8 @@ def enable():
     excursions["wake"] = max(excursion(tw, y[window], tw[0], common) for y in outputs)
 
     start, stop = SHORT_HIGH_US
-    window = (t >= start * 1e-6) & (t < stop * 1e-6)
-    excursions["short high"] = max(excursion(t[window], y[window], t[window][0], common) for y in outputs)
+    short = (t >= start * 1e-6) & (t < stop * 1e-6)
+    excursions["short high"] = max(excursion(t[short], y[short], t[short][0], common) for y in outputs)
     nodes = {node: [f"v(xdut.xcore.xota.{node})"] for node in INTERNAL}
     report(settle_us=worst.pick(settling, "max")[1] * 1e6,
            excursion_mv=worst.pick(excursions, "max")[1] * 1e3,
@@ -250,7 +250,7 @@ def enable():
            **{f"settle_{label}_us": settling[label] * 1e6 for label, _, _ in LOW_PULSES_US},
            **{f"excursion_{label}_mv": excursions[label] * 1e3 for label, _, _ in LOW_PULSES_US},
            sat_margin_t1_mv=worst.pick(margins, "min")[1] * 1e3,
-           short_high_ota_on_v=float(np.max(data["v(xdut.xcore.ota_on)"][window])),
+           short_high_ota_on_v=float(np.max(data["v(xdut.xcore.ota_on)"][short])),
            **node_ranges(data, t, nodes, LOW_PULSES_US[0][1] * 1e-6))
 
 
