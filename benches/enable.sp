@@ -7,6 +7,12 @@ iib bsup ibias {ibias}
 rib bsup ibias 100meg
 vocm vocm 0 {vcm}
 
+* gain2 from the parameter gain, inputs scaled by 1/gain
+.param gain=1
+vg2 g2x 0 {(gain-1)*vdd}
+rg2 g2x gain2 1k
+
+
 * awake by 6 us; en held low for 2, 30 and 80 ns at 6, 12 and 18 us (plus 5 ns edges);
 * off at 24 us, high for 0.2 us at 26 us (shorter than t1), high again at 30 us
 ven enx 0 pwl(0 0 0.5u 0 0.505u {vdd}
@@ -19,12 +25,12 @@ ven enx 0 pwl(0 0 0.5u 0 0.505u {vdd}
 ren enx en 1k
 
 * +1.5 V differential held
-vsp sp 0 {vcm+0.75}
-vsn sn 0 {vcm-0.75}
+vsp sp 0 {vcm+0.75/gain}
+vsn sn 0 {vcm-0.75/gain}
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn vocm en ibias rolda
+xdut vdd 0 inp inn outp outn vocm en gain2 ibias rolda
 xlp outp 0 cap_cmim w=36.5u l=36.5u
 xln outn 0 cap_cmim w=36.5u l=36.5u
 

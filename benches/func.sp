@@ -6,16 +6,22 @@ vbsup bsup 0 {vdd}
 iib bsup ibias {ibias}
 rib bsup ibias 100meg
 vocm vocm 0 {vcm}
+
+* gain2 from the parameter gain, inputs scaled by 1/gain
+.param gain=1
+vg2 g2x 0 {(gain-1)*vdd}
+rg2 g2x gain2 1k
+
 ven enx 0 pwl(0 0 0.5u 0 0.505u {vdd})
 ren enx en 1k
 
 * 0.5 V amplitude a side, starting once the macro is awake
-vsp sp 0 sin({vcm} 0.25 50k 6u)
-vsn sn 0 sin({vcm} -0.25 50k 6u)
+vsp sp 0 sin({vcm} {0.25/gain} 50k 6u)
+vsn sn 0 sin({vcm} {-0.25/gain} 50k 6u)
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn vocm en ibias rolda
+xdut vdd 0 inp inn outp outn vocm en gain2 ibias rolda
 xlp outp 0 cap_cmim w=36.5u l=36.5u
 xln outn 0 cap_cmim w=36.5u l=36.5u
 

@@ -6,6 +6,12 @@ vbsup bsup 0 {vdd}
 iib bsup ibias {ibias}
 rib bsup ibias 100meg
 vocm vocm 0 {vcm}
+
+* gain2 from the parameter gain
+.param gain=1
+vg2 g2x 0 {(gain-1)*vdd}
+rg2 g2x gain2 1k
+
 ven en 0 {vdd}
 
 vsp sp 0 {vcm}
@@ -14,7 +20,7 @@ rsp sp inp 1k
 rsn sn inn 1k
 
 * loop opened between the amplifier's own outputs and the output nets
-xdut vdd 0 inp inn outp outn otap otan vocm en ibias rolda_core
+xdut vdd 0 inp inn outp outn otap otan vocm en gain2 ibias rolda_core
 vxp outp otap dc 0 ac 0
 vxn outn otan dc 0 ac 0
 iip 0 outp dc 0 ac 0

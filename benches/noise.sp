@@ -6,6 +6,12 @@ vbsup bsup 0 {vdd}
 iib bsup ibias {ibias}
 rib bsup ibias 100meg
 vocm vocm 0 {vcm}
+
+* gain2 from the parameter gain
+.param gain=1
+vg2 g2x 0 {(gain-1)*vdd}
+rg2 g2x gain2 1k
+
 ven en 0 {vdd}
 
 vsp sp 0 {vcm} ac 1
@@ -13,7 +19,7 @@ vsn sn 0 {vcm}
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn vocm en ibias rolda
+xdut vdd 0 inp inn outp outn vocm en gain2 ibias rolda
 xlp outp 0 cap_cmim w=36.5u l=36.5u
 xln outn 0 cap_cmim w=36.5u l=36.5u
 

@@ -6,6 +6,12 @@ vbsup bsup 0 {vdd}
 iib bsup ibias {ibias}
 rib bsup ibias 100meg
 vocm vocm 0 {vcm}
+
+* gain2 from the parameter gain, inputs scaled by 1/gain
+.param gain=1
+vg2 g2x 0 {(gain-1)*vdd}
+rg2 g2x gain2 1k
+
 ven enx 0 pwl(0 0 0.5u 0 0.505u {vdd})
 ren enx en 1k
 
@@ -14,7 +20,7 @@ vsn sn 0 {vcm}
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn vocm en ibias rolda
+xdut vdd 0 inp inn outp outn vocm en gain2 ibias rolda
 xlp outp 0 cap_cmim w=36.5u l=36.5u
 xln outn 0 cap_cmim w=36.5u l=36.5u
 
@@ -23,8 +29,8 @@ save v(outp) v(outn)
 tran 5n 8u 0 5n
 let vdiff = v(outp) - v(outn)
 meas tran vout avg vdiff from=7u to=8u
-* unity closed-loop gain, so the output offset is the input-referred one
-let vos_mv = -vout*1e3
+* referred to the input through the closed-loop gain
+let vos_mv = -vout*1e3/gain
 print vos_mv
 .endc
 .end

@@ -254,8 +254,50 @@ def enable():
            **node_ranges(data, t, nodes, LOW_PULSES_US[0][1] * 1e-6))
 
 
+GAIN_STEPS_US = (("up", 5, 6.5), ("down", 6.5, 8))
+
+
+def gain_step(t, y, edge):
+    """Settling time and excursion beyond the start and final values of one output after a
+    gain2 edge, over a record that ends before the next edge."""
+    start = float(np.interp(edge, t, y))
+    return settle.settling_time(t, y, edge, BAND_V), excursion(t, y, edge, start)
+
+
+def gainchange():
+    data = plot("gainchange.raw")
+    t = data[data.scale]
+    vdd = supply()
+    select = data["v(g2x)"]
+
+    settling, excursions, levels = {}, {}, {}
+    for label, start, stop in GAIN_STEPS_US:
+        window = (t >= start * 1e-6) & (t <= stop * 1e-6)
+        tw = t[window]
+        edge = crossing(tw, select[window], vdd / 2, rising=label == "up")
+        for case in "pm":
+            ys = [data[f"v(out{side}{case})"][window] for side in "pn"]
+            levels[label, case] = settle.final_value(tw, ys[0] - ys[1])
+            for side, y in zip("pn", ys):
+                settling[label, case + side], excursions[label, case + side] = gain_step(tw, y, edge)
+
+    # the outputs must really have moved between the two gains
+    ratio = min(levels["up", case] / levels["down", case] for case in "pm")
+    if abs(ratio - 2) > 0.2:
+        raise SystemExit(f"output ratio between gain -2 and gain -1 is {ratio:.3g}, not 2")
+
+    def worst_of(values, label):
+        return worst.pick({key[1]: value for key, value in values.items() if key[0] == label}, "max")[1]
+
+    report(settle_us=worst.pick(settling, "max")[1] * 1e6,
+           excursion_mv=worst.pick(excursions, "max")[1] * 1e3,
+           **{f"settle_{label}_us": worst_of(settling, label) * 1e6 for label, _, _ in GAIN_STEPS_US},
+           **{f"excursion_{label}_mv": worst_of(excursions, label) * 1e3 for label, _, _ in GAIN_STEPS_US},
+           gain_ratio=ratio)
+
 BENCHES = {"func": func, "thd": thd, "noise": noise_figures, "step": step,
-           "loop": loop_figures, "wake": wake, "enable": enable}
+           "loop": loop_figures, "wake": wake, "enable": enable,
+           "gainchange": gainchange}
 
 
 if __name__ == "__main__":

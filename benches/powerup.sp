@@ -6,6 +6,11 @@ vbsup bsup 0 {vdd}
 iib bsup ibias {ibias}
 rib bsup ibias 100meg
 vocm vocm 0 {vcm}
+
+* gain2 from the parameter gain, driven to the rising supply when high
+.param gain=1
+vg2 g2x 0 pwl(0 0 10u {(gain-1)*vdd})
+rg2 g2x gain2 1k
 ren vdd en 1k
 
 vsp sp 0 {vcm}
@@ -13,7 +18,7 @@ vsn sn 0 {vcm}
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn vocm en ibias rolda
+xdut vdd 0 inp inn outp outn vocm en gain2 ibias rolda
 xlp outp 0 cap_cmim w=36.5u l=36.5u
 xln outn 0 cap_cmim w=36.5u l=36.5u
 

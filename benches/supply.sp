@@ -7,6 +7,12 @@ iib bsup ibias {ibias}
 rib bsup ibias 100meg
 vocm vocm 0 {vcm}
 
+* gain2 from the parameter gain
+.param gain=1
+vg2 g2x 0 {(gain-1)*vdd}
+rg2 g2x gain2 1k
+
+
 * on from 0.5 us to 10 us, then off to 20 us
 ven enx 0 pwl(0 0 0.5u 0 0.505u {vdd} 10u {vdd} 10.005u 0)
 ren enx en 1k
@@ -16,7 +22,7 @@ vsn sn 0 {vcm}
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdut vdd 0 inp inn outp outn vocm en ibias rolda
+xdut vdd 0 inp inn outp outn vocm en gain2 ibias rolda
 xlp outp 0 cap_cmim w=36.5u l=36.5u
 xln outn 0 cap_cmim w=36.5u l=36.5u
 

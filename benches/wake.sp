@@ -4,6 +4,12 @@ rolda wake: enable edge with the inputs held at 0, +1.5 and -1.5 V differential
 vdd vdd 0 {vdd}
 vbsup bsup 0 {vdd}
 vocm vocm 0 {vcm}
+
+* gain2 from the parameter gain, inputs scaled by 1/gain
+.param gain=1
+vg2 g2x 0 {(gain-1)*vdd}
+rg2 g2x gain2 1k
+
 ven enx 0 pwl(0 0 1u 0 1.005u {vdd})
 ren0 enx en0 1k
 renp enx enp 1k
@@ -16,27 +22,27 @@ rib0 bsup ibias0 100meg
 vs0 s0 0 {vcm}
 rs0p s0 inp0 1k
 rs0n s0 inn0 1k
-xdut0 vdd 0 inp0 inn0 outp0 outn0 vocm en0 ibias0 rolda
+xdut0 vdd 0 inp0 inn0 outp0 outn0 vocm en0 gain2 ibias0 rolda
 xl0p outp0 0 cap_cmim w=36.5u l=36.5u
 xl0n outn0 0 cap_cmim w=36.5u l=36.5u
 
 iibp bsup ibiasp {ibias}
 ribp bsup ibiasp 100meg
-vspp spp 0 {vcm+0.75}
-vspn spn 0 {vcm-0.75}
+vspp spp 0 {vcm+0.75/gain}
+vspn spn 0 {vcm-0.75/gain}
 rspp spp inpp 1k
 rspn spn innp 1k
-xdutp vdd 0 inpp innp outpp outnp vocm enp ibiasp rolda
+xdutp vdd 0 inpp innp outpp outnp vocm enp gain2 ibiasp rolda
 xlpp outpp 0 cap_cmim w=36.5u l=36.5u
 xlpn outnp 0 cap_cmim w=36.5u l=36.5u
 
 iibm bsup ibiasm {ibias}
 ribm bsup ibiasm 100meg
-vsmp smp 0 {vcm-0.75}
-vsmn smn 0 {vcm+0.75}
+vsmp smp 0 {vcm-0.75/gain}
+vsmn smn 0 {vcm+0.75/gain}
 rsmp smp inpm 1k
 rsmn smn innm 1k
-xdutm vdd 0 inpm innm outpm outnm vocm enm ibiasm rolda
+xdutm vdd 0 inpm innm outpm outnm vocm enm gain2 ibiasm rolda
 xlmp outpm 0 cap_cmim w=36.5u l=36.5u
 xlmn outnm 0 cap_cmim w=36.5u l=36.5u
 

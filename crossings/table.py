@@ -33,11 +33,12 @@ def limit_text(row):
 
 
 def read_values(values_path, rows, corners):
-    # a sampled row's place reads "corner, sigma of 10 samples"
+    # a sampled row's place reads "corner, sigma of 10 samples", and a row with its
+    # own deck parameters "corner gain=2.0"
     values, netlists = {}, set()
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split(",")[0].strip()
+            corner = record["where"].split(",")[0].split()[0]
             if record["row"] not in rows or corner not in corners:
                 raise SystemExit(f"{values_path}: unexpected row {record['row']} at {record['where']}")
             values[record["row"], corner] = float(record["value"])
@@ -89,7 +90,8 @@ def main(values_path, output_path):
         "passive ranges below, outside CI, by ``make crossings``. The run is",
         "``signoff run crossings/rolda_crossings.toml``, which judges every figure against",
         "its row. The rows carry the bounds of the rows of the same name in",
-        "signoff/rolda.limits.toml and signoff/rolda.toml, and the verdict with every miss",
+        "signoff/rolda.limits.toml, signoff/rolda_gain2.limits.toml and signoff/rolda.toml,",
+        "and the verdict with every miss",
         "is in the run's report (build/crossings/report.json).",
         *source_text,
         "This file is generated from the run's values by crossings/table.py.",

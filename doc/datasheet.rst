@@ -2,11 +2,12 @@ ROLDA datasheet
 ===============
 
 ROLDA is a fully differential ADC driver macro for 3.3 V microcontrollers on IHP
-SG13G2. It is an inverting stage of unity gain, built from sg13_hv MOS, rppd resistors
-and cap_cmim capacitors, that drives 3.0 Vpp differential into 2 pF per side with a
-THD of -74 dB or better at 50 kHz, on under 1 mA. A power-down pin stops every bias
-current and shorts the two outputs together, and on wake a sequencer raises the bias in
-a fixed order behind an RC-filtered cascode bias.
+SG13G2. It is an inverting stage with a gain of -1, or -2 when the gain2 pin is high,
+built from sg13_hv MOS, rppd resistors and cap_cmim capacitors, that drives 3.0 Vpp
+differential into 2 pF per side with a THD of -74 dB or better at 50 kHz, on under
+1 mA. A power-down pin stops every bias current and shorts the two outputs together,
+and on wake a sequencer raises the bias in a fixed order behind an RC-filtered cascode
+bias.
 
 Design
 ------
@@ -14,9 +15,10 @@ Design
 The amplifier (rolda_ota) is a folded cascode with a PMOS input pair and a class-A NMOS
 second stage with a PMOS current-source load, Miller-compensated with cap_cmim and a
 nulling rppd resistor per side. The gain network (rolda_gain) has 9 kOhm in series with
-the 1 kOhm source and 10 kOhm of feedback on each side, for a feedback factor of 0.5. A
-cap_cmim of about 0.25 pF across each feedback resistor cancels the pole that the input
-pair's capacitance makes at the summing node.
+the 1 kOhm source and 10 kOhm of feedback on each side, for a feedback factor of 0.5.
+With gain2 high a 4 kOhm branch replaces the 9 kOhm one, for a gain of -2 and a
+feedback factor of 1/3. A cap_cmim of 0.45 pF across each feedback resistor cancels
+most of the pole that the input pair and the switches make at the summing node.
 
 Common-mode feedback senses the outputs through two 150 kOhm rppd resistors, each with
 about 0.3 pF in parallel (rolda_cmsense), into a degenerated PMOS error pair
@@ -27,18 +29,22 @@ share the output pole.
 
 ::
 
-              Rin 9k                      Rf 10k (Cf 0.25p)
-   inp ──────/\/\/──┬───────────────────/\/\/──────────┐
-                    │ sumn   ┌──────────────────┐      │
-                    └────────┤- rolda_ota    +o ├──────┴──────┬── outp
-                    ┌────────┤+              -o ├──────┬──────│─┬ outn
-                    │ sump   └─┬──────┬───────┬─┘      │      │ │
-   inn ──────/\/\/──┴──────────│──────│───────│──/\/\/─┘   rolda_outsw (short in power-down)
-              Rin 9k           │      │       │   Rf 10k      │ │
-                   vbn vbp1 vbpo  vbnc vbpc   │ vcmfb     rolda_cmsense (2 x 150k || 0.3p)
-                    rolda_bias ┘ rolda_cbias  └ rolda_cmfb ◄── vsense, vocm
+            Rin 9k   switch, gain2 low
+   inp ──┬──/\/\/────o/o──┐
+         │  Rin 4k   2 switches, gain2 high     Rf 10k (Cf 0.45p)
+         └──/\/\/────o/o──┼──o─o────────────────/\/\/──────────┐
+                          │  switch, always on                 │
+                          │ sumn  ┌──────────────────┐         │
+                          └───────┤- rolda_ota    +o ├─────────┴──────┬── outp
+                          ┌───────┤+              -o ├─────────┬──────│─┬ outn
+   inn ── the same network┘ sump  └─┬──────┬───────┬─┘         │      │ │
+          back to outn ◄────────────│──────│───────│───────────┘   rolda_outsw (short in power-down)
+                                    │      │       │                  │ │
+                  vbn vbp1 vbpo  vbnc vbpc         │ vcmfb     rolda_cmsense (2 x 150k || 0.3p)
+                   rolda_bias ┘ rolda_cbias        └ rolda_cmfb ◄── vsense, vocm
    ibias ──► rolda_bias ◄── bias_on    rolda_cbias ◄── casc_on    ota_on ──► ota, cmfb, outsw
    en ─────► rolda_seq ──► bias_on, casc_on, ota_on (and complements)
+   gain2 ──► rolda_gain's select buffer ──► the input switches
 
 The cascode gate lines are the macro's distinguishing feature (rolda_cbias). Each one
 reaches its cascodes through an rppd resistor into a cap_cmim to its own rail, a
@@ -71,10 +77,12 @@ The macro is the subcircuit ``rolda``.
      - 3.0 to 3.6 V, and ground
    * - inp, inn
      - input
-     - differential input through the internal 9 kOhm resistors
+     - differential input through the internal 9 kOhm (gain -1) or 4 kOhm (gain -2)
+       resistors
    * - outp, outn
      - output
-     - differential output, outp - outn = -(inp - inn)
+     - differential output, outp - outn = -(inp - inn), or -2 (inp - inn) with gain2
+       high
    * - vocm
      - input
      - output common mode, a MOS gate
@@ -84,6 +92,10 @@ The macro is the subcircuit ``rolda``.
    * - ibias
      - input
      - 10 uA bench current into the pin, which keeps flowing in power-down
+   * - gain2
+     - input
+     - gain -2 when high, -1 when low, CMOS levels referred to vdd, driven to a rail in
+       every state, power-down included
 
 Operating conditions
 --------------------
@@ -109,8 +121,11 @@ at tt where matching matters.
      - 10 uA from a current source at vdd with 100 MOhm in parallel
    * - input source
      - 1 kOhm per side, 5 ns edges
-   * - en drive
+   * - en and gain2 drive
      - 0 V or vdd through 1 kOhm, 5 ns edges
+   * - input level
+     - scaled by 1/gain, so the outputs are the same at both gains (3.0 Vpp full scale,
+       a 1.5 V output step, outputs held at 0 and +-1.5 V differential in wake)
    * - load
      - 2 pF cap_cmim (36.5 um by 36.5 um) from each output to ground
 
@@ -257,6 +272,30 @@ amplifier's diode while the tail and loads are already on, so the output common 
 dips and then overshoots. At power-down o1 falls to vss in about 10 ns, again through
 the Miller capacitors. The design notes give the attempts at a cleaner hand-over and
 what each edge reached.
+
+Gain selection
+--------------
+
+gain2 selects the input branch of each side through transmission gates at the summing
+node, where the gate drive is constant and only the branch current flows. The feedback
+branch has a gate of the same kind that is always on, one unit like the 9 kOhm branch,
+and the 4 kOhm branch has two units in parallel, so the on-resistance scales with each
+branch and cancels in both gain ratios. A unit is about 170 Ohm at tt. The branch that
+is off floats at its input pin's voltage and carries no current. The select buffer
+draws no static current, so gain2 must be driven to a rail in every state, power-down
+included.
+
+The gain at -2 depends on the 1 kOhm source, which is fixed, against the rppd
+resistors, which follow the corner, so it moves by about -2 % at ff_hot and +1.5 % at
+ss_cold (function_gain2 row). At gain -2 the two input units carry half the feedback
+unit's current each, so the nonlinear part of their on-resistance no longer cancels.
+The units are sized for that, and it sets the THD at gain -2 (thd_gain2 row).
+
+A change of gain2 while enabled moves the outputs to the new final value. The gain
+change testbench holds the inputs at +-0.75 V differential (full scale at gain -2) and
+toggles gain2 in both directions. It reports the settling of both outputs to 0.5 mV
+and their excursion beyond the start and final values (gain_change_settling and
+gain_change_excursion rows, bounded by the project at 1 us and 100 mV).
 
 Verilog-A model
 ---------------

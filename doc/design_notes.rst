@@ -430,3 +430,44 @@ ota_on and power-down, in mV, the worst of both input cases.
      - ``signoff sim por_block`` at the corners and crossings (ok_rises_1us,
        ok_rises_10us and the times of the last rise); powerup and seq_block with the
        detector placed, run outside the project.
+
+Gain of -2
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 24 24 14
+
+   * - Failure
+     - Symptom
+     - Cause
+     - Fix
+     - Run
+   * - Differential margin lost to the gain switches
+     - 67.4 degrees at ff_hot, gain -1, with Cf at 0.25 pF, against 73.3 degrees
+       before the switches.
+     - The feedback unit, the gain -1 unit and the two gain -2 units all load each
+       summing node, on or off, and about double its capacitance, so Cf no longer
+       cancels the summing-node pole.
+     - Cf raised. With switch units of 10 um (NMOS) and 20 um (PMOS), 0.375 pF gave
+       71.0 degrees, 0.5 pF, near the full cancellation, 73.8 degrees and 1.0 pF
+       77.6 degrees.
+     - ``signoff sim loop`` at ff_hot, gain 1, extracted.
+   * - Settling at gain -2 set by Rf Cf
+     - The 1.5 V step settled in 103.6 ns at tt and 114.8 ns at ss_cold at gain -2
+       with Cf at 0.5 pF, against 84.1 ns with 0.25 pF and 94.0 ns with 0.375 pF (tt).
+     - Rf Cf is the closed-loop pole of the signal path, 5 ns at 0.5 pF, and the step
+       needs about eight time constants to reach 0.5 mV.
+     - Cf kept at about three quarters of the full cancellation.
+     - ``signoff sim step`` at tt and ss_cold, gain 2, extracted.
+   * - THD at gain -2 from the switches
+     - -99.4 dB at ss_cold, gain -2, against -110.3 dB at gain -1 (switch units of
+       10 um and 20 um, Cf 0.375 pF).
+     - At gain -1 the feedback and input units carry the same current, so the
+       nonlinear part of their on-resistance cancels in the ratio. At gain -2 each of
+       the two input units carries half the feedback unit's current, so it does not.
+     - Units 1.5 times wider (15 um and 30 um) and Cf of 0.45 pF, for -105.9 dB at
+       ss_cold, 96.3 ns of settling at tt and 70.6 degrees at ff_hot. Units twice as
+       wide read -107.1 dB.
+     - ``signoff sim thd`` at ss_cold, ``step`` at tt, gain 2, ``loop`` at ff_hot,
+       gain 1, extracted.

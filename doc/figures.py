@@ -30,6 +30,8 @@ _spec.loader.exec_module(post)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 NOISE_BAND_HZ = (10, 1e6)
+# run folders of the rows with gain2 high
+GAIN2_SUFFIX = "_gain_2.0"
 # input edge of the step testbench, which post.py also assumes
 STEP_EDGE_S = 8e-6
 STEP_SHOWN_NS = (-20, 200)
@@ -155,8 +157,8 @@ def load(folder, name):
     return rawfile.read_one(path)
 
 
-def folders(run, bench, *rawfiles):
-    found = [run / bench / name for name in CORNERS]
+def folders(run, bench, *rawfiles, suffix=""):
+    found = [run / bench / (name + suffix) for name in CORNERS]
     for folder in found:
         require(folder.is_dir(), f"run folder {folder} is missing")
         for name in rawfiles:
@@ -166,9 +168,9 @@ def folders(run, bench, *rawfiles):
 
 # measurements
 
-def noise_data(run):
+def noise_data(run, suffix=""):
     curves = []
-    for folder in folders(run, "noise", "noise.raw", "noise_op.raw"):
+    for folder in folders(run, "noise", "noise.raw", "noise_op.raw", suffix=suffix):
         figures = post_figures("noise", folder)
         data = load(folder, "noise.raw")
         f = data[data.scale]
@@ -261,19 +263,23 @@ def save(figure, path, run):
     print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
 
 
-def draw_noise(pyplot, curves, heading, run, out):
+def draw_noise(pyplot, gains, heading, run, out):
     figure, axes = pyplot.subplots(figsize=SMALL, layout="constrained")
-    for folder, f, density, figures in curves:
-        label, _, _ = corner(folder)
-        axes.loglog(f, density * 1e9, color=COLORS[folder.name],
-                    label=f"{label}: {figures['vn_uv']:.1f} µV rms, DR {figures['dr_db']:.1f} dB")
-        print(f"noise {folder.name}: vn_uv = {figures['vn_uv']:.6g}, "
-              f"dr_db = {figures['dr_db']:.6g}")
+    for gain, curves in gains.items():
+        style = "-" if gain == 1 else "--"
+        for folder, f, density, figures in curves:
+            label, _, _ = corner(folder)
+            name = folder.name.removesuffix(GAIN2_SUFFIX)
+            axes.loglog(f, density * 1e9, style, color=COLORS[name],
+                        label=f"{label}, gain -{gain}: {figures['vn_uv']:.1f} µV rms, "
+                              f"DR {figures['dr_db']:.1f} dB")
+            print(f"noise {folder.name}: vn_uv = {figures['vn_uv']:.6g}, "
+                  f"dr_db = {figures['dr_db']:.6g}")
     axes.set_xlim(*NOISE_BAND_HZ)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise density (nV/√Hz)")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(title="v(outp,outn), rms from 10 Hz to 1 MHz", fontsize=8, title_fontsize=8)
+    axes.legend(title="v(outp,outn), rms from 10 Hz to 1 MHz", fontsize=7, title_fontsize=8)
     axes.set_title(heading, fontsize=9)
     save(figure, out / "noise.png", run)
     pyplot.close(figure)
@@ -409,8 +415,8 @@ def main(arguments):
     # every curve is read and measured, and every title found, before any file is
     # written, so a fault leaves no set of figures half drawn
     label = run_name(run)
-    curves = {"noise": noise_data(run), "step": step_data(run), "loop": loop_data(run),
-              "wake": wake_data(run)}
+    curves = {"noise": {1: noise_data(run), 2: noise_data(run, GAIN2_SUFFIX)},
+              "step": step_data(run), "loop": loop_data(run), "wake": wake_data(run)}
     headings = {bench: f"{bench} testbench, {view(folders(run, bench))}, {label}"
                 for bench in curves}
 

@@ -121,6 +121,7 @@ class Row:
     reason: str = ""
     cell: str = ""
     out_of_reach: list = None
+    at: dict = None
 
     @property
     def bench(self):
@@ -224,6 +225,26 @@ def row_corners(row, corners):
     return row.corners or (["tt"] if row.samples else corners)
 
 
+def split_where(row, where):
+    """A place of values.csv without the row's deck parameters ("tt gain=2.0, sigma of 10
+    samples" reads "tt, sigma of 10 samples"), and the folder suffix that they give."""
+    head, comma, statistic = where.partition(",")
+    words = head.split()
+    parameters = [word for word in words if "=" in word]
+    rest = [word for word in words if "=" not in word]
+    found = {}
+    for word in parameters:
+        name, _, value = word.partition("=")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise ResultsError(f"row {row.name} at {where}: unparsed parameter {word!r}") from None
+    wanted = {name: float(value) for name, value in (row.at or {}).items()}
+    require(found == wanted, f"row {row.name} at {where}: parameters {found}, the row sets {wanted}")
+    suffix = "".join(f"_{word.replace('=', '_')}" for word in parameters)
+    return " ".join(rest) + comma + statistic, suffix
+
+
 def figure_cells(row, entries, corners):
     """Cell text at each corner, and the run folders of the bench that gave the figures.
 
@@ -232,9 +253,15 @@ def figure_cells(row, entries, corners):
     mine = [entry for entry in entries if entry.row == row.name]
     if not mine:
         return None, []
-    for entry in mine:
+    suffixes = set()
+    for k, entry in enumerate(mine):
         require(entry.unit == row.unit,
                 f"row {row.name} at {entry.where} is in {entry.unit!r}, the row in {row.unit!r}")
+        where, suffix = split_where(row, entry.where)
+        suffixes.add(suffix)
+        mine[k] = Entry(entry.row, where, entry.value, entry.unit)
+    require(len(suffixes) == 1, f"row {row.name} has values at several parameter sets")
+    suffix = suffixes.pop()
     scope = row_corners(row, corners)
     for corner in scope:
         require(corner in corners, f"row {row.name} names corner {corner}, which is not configured")
@@ -248,7 +275,7 @@ def figure_cells(row, entries, corners):
             require(where in by_where, f"row {row.name} has no {row.statistic} at {corner}")
             cells[corner] = f"{number(by_where[where].value)} ({row.statistic} of {row.samples} samples)"
             expected.add(where)
-            folders += [f"{corner}_sample_{k}" for k in range(1, row.samples + 1)]
+            folders += [f"{corner}{suffix}_sample_{k}" for k in range(1, row.samples + 1)]
         elif row.samples:
             wheres = [f"{corner} sample {k}" for k in range(1, row.samples + 1)]
             missing = [where for where in wheres if where not in by_where]
@@ -260,12 +287,12 @@ def figure_cells(row, entries, corners):
             cells[corner] = (f"{number(by_where[worst].value)} "
                              f"(worst of {row.samples}, sample {sample})")
             expected.update(wheres)
-            folders += [f"{corner}_sample_{k}" for k in range(1, row.samples + 1)]
+            folders += [f"{corner}{suffix}_sample_{k}" for k in range(1, row.samples + 1)]
         else:
             require(corner in by_where, f"row {row.name} has no value at corner {corner}")
             cells[corner] = number(by_where[corner].value)
             expected.add(corner)
-            folders.append(corner)
+            folders.append(corner + suffix)
 
     stray = sorted(set(by_where) - expected)
     require(not stray, f"row {row.name} has values at {', '.join(stray)}, outside its corners")
@@ -355,6 +382,8 @@ def limit(row):
                  else f", every one of {row.samples} samples")
     if row.corners:
         text += ", at " + " and ".join(row.corners)
+    if row.at:
+        text += ", " + ", ".join(f"{name} = {value:g}" for name, value in row.at.items())
     return text
 
 

@@ -10,7 +10,7 @@ table = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(table)
 
 SIGNOFF_ROWS = {}
-for _path in ("signoff/rolda.limits.toml", "signoff/rolda.toml"):
+for _path in ("signoff/rolda.limits.toml", "signoff/rolda_gain2.limits.toml", "signoff/rolda.toml"):
     SIGNOFF_ROWS.update(table.rows_of(ROOT / _path))
 CROSSING_ROWS = table.rows_of(table.CONFIG)
 CORNERS = [corner["name"] for corner in tomllib.loads(table.CONFIG.read_text())["corner"]]
@@ -19,7 +19,7 @@ CORNERS = [corner["name"] for corner in tomllib.loads(table.CONFIG.read_text())[
 @pytest.mark.parametrize("name", sorted(CROSSING_ROWS))
 def test_row_bounds_follow_signoff(name):
     assert name in SIGNOFF_ROWS, f"no row {name} in signoff/"
-    for key in ("figure", "min", "max", "samples", "statistic"):
+    for key in ("figure", "min", "max", "samples", "statistic", "at"):
         assert CROSSING_ROWS[name].get(key) == SIGNOFF_ROWS[name].get(key), key
 
 
@@ -41,6 +41,7 @@ def test_table_from_values(tmp_path):
         ("function", first, -0.99941, "V/V"),
         ("function", second, -1.0077, "V/V"),
         ("offset", f"{first}, sigma of 10 samples", 2.5336187, "mV"),
+        ("function_gain2", f"{second} gain=2.0", -1.9603, "V/V"),
     ]))
     output = tmp_path / "crossings.rst"
     table.main(values, output)
@@ -52,6 +53,9 @@ def test_table_from_values(tmp_path):
     offset = text.split("   * - offset\n")[1].split("   * - ")[0]
     assert "reported mV, sigma of 10 samples" in offset
     assert "- 2.534\n" in offset
+    gain2 = text.split("   * - function_gain2\n")[1].split("   * - ")[0]
+    assert gain2.count("no figure") == len(CORNERS) - 1
+    assert "     - no figure\n     - -1.96\n" in gain2
     assert "(missed)" not in text and "Misses" not in text
 
 

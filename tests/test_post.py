@@ -60,3 +60,34 @@ def test_node_ranges_over_every_copy(order):
     data["b"][70] = 1.2
     found = post.node_ranges(data, t, {"fold": list(order)}, 0.2e-6)
     assert found == {"fold_min_v": pytest.approx(0.1), "fold_max_v": pytest.approx(1.2)}
+
+
+# gain change: an output stepping from 0.95 V to 0.575 V at 1 us
+def gain_record(spike=0.0, tau=20e-9, start=0.95, final=0.575):
+    t = np.linspace(0, 2e-6, 20001)
+    after = t >= 1e-6
+    y = np.full_like(t, start)
+    y[after] = final + (start - final) * np.exp(-(t[after] - 1e-6) / tau)
+    y[np.argmin(abs(t - 1.5e-6))] += spike
+    return t, y
+
+
+def test_gain_step_settles_as_an_exponential():
+    t, y = gain_record()
+    settling, size = post.gain_step(t, y, 1e-6)
+    assert settling == pytest.approx(20e-9 * np.log(0.375 / 0.5e-3), rel=1e-2)
+    assert size == pytest.approx(0)
+
+
+@pytest.mark.parametrize("start, final, spike, expected", [
+    (0.95, 0.575, -0.03, 0.03), (0.575, 0.95, 0.03, 0.03),
+    (0.95, 0.575, 0.5, 0.125), (0.575, 0.95, -0.5, 0.125), (0.95, 0.575, 0.2, 0)])
+def test_gain_step_excursion_beyond_either_end(start, final, spike, expected):
+    t, y = gain_record(spike, start=start, final=final)
+    assert post.gain_step(t, y, 1e-6)[1] == pytest.approx(expected, abs=1e-9)
+
+
+def test_gain_step_that_never_settles_fails():
+    t, y = gain_record(tau=2e-6)
+    with pytest.raises(ValueError):
+        post.gain_step(t, y, 1e-6)

@@ -19,7 +19,9 @@ NETGEN_TROUBLE = re.compile(r"\berror\b|not a parameter|cannot|could not|unable|
                             re.IGNORECASE)
 
 # the kit's own netgen setup ignores the cparasitic class, which would leave the wire
-# loads unchecked, so the few rules these netlists need are given here instead
+# loads unchecked, so the few rules these netlists need are given here instead. Parallel
+# transistors are merged because the doubled switch units in rolda_gain would otherwise
+# match only with symmetries
 SETUP = """\
 permute default
 property default
@@ -27,6 +29,8 @@ property parallel none
 foreach circuit {-circuit1 -circuit2} {
     permute "$circuit sg13_hv_nmos" 1 3
     permute "$circuit sg13_hv_pmos" 1 3
+    property "$circuit sg13_hv_nmos" parallel enable
+    property "$circuit sg13_hv_pmos" parallel enable
     permute "$circuit rppd" 1 2
     property "$circuit cap_cmim" parallel enable
     permute "$circuit cparasitic" 1 2
@@ -207,9 +211,11 @@ def test_schematic_matches_spice(tmp_path, xschem_netlist, cell):
 @pytest.mark.parametrize("original, changed, verdict", [
     ("xota sump sumn ota_outp", "xota sumn sump ota_outp", "Netlists do not match."),
     ("xwnc vbnc vss", "xwnc vbpc vss", "Netlists do not match."),
+    ("outn gain2 vdd vss rolda_gain", "outn vdd gain2 vss rolda_gain", "Netlists do not match."),
     ("xwib ibias vss cparasitic C=50f", "xwib ibias vss cparasitic C=55f",
      "Netlists match uniquely with property errors."),
-], ids=["ota_inputs_swapped", "wire_load_moved", "wire_load_changed"])
+], ids=["ota_inputs_swapped", "wire_load_moved", "gain_select_swapped",
+     "wire_load_changed"])
 @pytest.mark.parametrize("cell", ["rolda_core", "rolda"])
 def test_changed_netlist_is_caught(tmp_path, xschem_netlist, cell, original, changed, verdict):
     assert xschem_netlist.count(original) == 1

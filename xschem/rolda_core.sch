@@ -66,6 +66,8 @@ N -800 -490 -780 -490 {lab=inp}
 N -800 -470 -780 -470 {lab=inn}
 N -560 -450 -540 -450 {lab=outp}
 N -560 -430 -540 -430 {lab=outn}
+N -800 -430 -780 -430 {lab=gain2}
+N -670 -560 -670 -540 {lab=vdd}
 N -670 -380 -670 -360 {lab=vss}
 N 130 -470 150 -470 {lab=ota_on}
 N 130 -450 150 -450 {lab=ota_onb}
@@ -175,6 +177,8 @@ C {devices/lab_pin.sym} -800 -490 0 0 {name=l58 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -800 -470 0 0 {name=l59 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} -540 -450 0 1 {name=l60 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -540 -430 0 1 {name=l61 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} -800 -430 0 0 {name=l112 sig_type=std_logic lab=gain2}
+C {devices/lab_pin.sym} -670 -560 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -670 -360 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {rolda_outsw.sym} 280 -460 0 0 {name=xsw}
 C {devices/lab_pin.sym} 130 -470 0 0 {name=l63 sig_type=std_logic lab=ota_on}
@@ -189,9 +193,10 @@ C {devices/ipin.sym} -970 -580 0 0 {name=p71 lab=inp}
 C {devices/ipin.sym} -970 -550 0 0 {name=p72 lab=inn}
 C {devices/ipin.sym} -970 -520 0 0 {name=p73 lab=vocm}
 C {devices/ipin.sym} -970 -490 0 0 {name=p74 lab=en}
-C {devices/ipin.sym} -970 -460 0 0 {name=p75 lab=ibias}
-C {devices/iopin.sym} -970 -410 0 0 {name=p76 lab=vdd}
-C {devices/iopin.sym} -970 -380 0 0 {name=p77 lab=vss}
+C {devices/ipin.sym} -970 -460 0 0 {name=p114 lab=gain2}
+C {devices/ipin.sym} -970 -430 0 0 {name=p75 lab=ibias}
+C {devices/iopin.sym} -970 -380 0 0 {name=p76 lab=vdd}
+C {devices/iopin.sym} -970 -350 0 0 {name=p77 lab=vss}
 C {devices/opin.sym} 1000 -580 0 0 {name=p78 lab=outp}
 C {devices/opin.sym} 1000 -550 0 0 {name=p79 lab=outn}
 C {devices/opin.sym} 1000 -520 0 0 {name=p80 lab=ota_outp}

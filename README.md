@@ -1,45 +1,53 @@
 # ROLDA
 
-ROLDA is a fully differential, inverting unity-gain ADC driver macro for 3.3 V
-microcontrollers on IHP SG13G2, built from sg13_hv MOS, rppd resistors and cap_cmim
-capacitors. It runs from 3.0 to 3.6 V over -40 to 85 C on about 0.82 mA (extracted
-core, supply testbench at tt, see Results) and drives 3.0 Vpp differential into 2 pF per
-side. A power-down pin stops every bias current and shorts the outputs together. On
-wake a sequencer raises the bias in a fixed order and releases the cascode gates
-through an rppd and cap_cmim low-pass, so the amplifier's sources start at their
-operating points.
+ROLDA is a fully differential, inverting ADC driver macro for 3.3 V microcontrollers
+on IHP SG13G2, with a gain of -1, or -2 when the gain2 pin is high, built from sg13_hv
+MOS, rppd resistors and cap_cmim capacitors. It runs from 3.0 to 3.6 V over -40 to
+85 C on about 0.82 mA (extracted core, supply testbench at tt, see Results) and drives
+3.0 Vpp differential into 2 pF per side. A power-down pin stops every bias current and
+shorts the outputs together. On wake a sequencer raises the bias in a fixed order and
+releases the cascode gates through an rppd and cap_cmim low-pass, so the amplifier's
+sources start at their operating points.
 
 ```
-            Rin 9k                      Rf 10k (Cf 0.25p)
- inp ──────/\/\/──┬───────────────────/\/\/──────────┐
-                  │ sumn   ┌──────────────────┐      │
-                  └────────┤- rolda_ota    +o ├──────┴──────┬── outp
-                  ┌────────┤+              -o ├──────┬──────│─┬ outn
-                  │ sump   └─┬──────┬───────┬─┘      │      │ │
- inn ──────/\/\/──┴──────────│──────│───────│──/\/\/─┘   rolda_outsw (short in power-down)
-            Rin 9k           │      │       │   Rf 10k      │ │
-                 vbn vbp1 vbpo  vbnc vbpc   │ vcmfb     rolda_cmsense (2 x 150k || 0.3p)
-                  rolda_bias ┘ rolda_cbias  └ rolda_cmfb ◄── vsense, vocm
+          Rin 9k   switch, gain2 low
+ inp ──┬──/\/\/────o/o──┐
+       │  Rin 4k   2 switches, gain2 high     Rf 10k (Cf 0.45p)
+       └──/\/\/────o/o──┼──o─o────────────────/\/\/──────────┐
+                        │  switch, always on                 │
+                        │ sumn  ┌──────────────────┐         │
+                        └───────┤- rolda_ota    +o ├─────────┴──────┬── outp
+                        ┌───────┤+              -o ├─────────┬──────│─┬ outn
+ inn ── the same network┘ sump  └─┬──────┬───────┬─┘         │      │ │
+        back to outn ◄────────────│──────│───────│───────────┘   rolda_outsw (short in power-down)
+                                  │      │       │                  │ │
+                vbn vbp1 vbpo  vbnc vbpc         │ vcmfb     rolda_cmsense (2 x 150k || 0.3p)
+                 rolda_bias ┘ rolda_cbias        └ rolda_cmfb ◄── vsense, vocm
  ibias ──► rolda_bias ◄── bias_on    rolda_cbias ◄── casc_on    ota_on ──► ota, cmfb, outsw
  en ─────► rolda_seq ──► bias_on, casc_on, ota_on (and complements)
+ gain2 ──► rolda_gain's select buffer ──► the input switches
 ```
 
 The amplifier is a folded cascode with a PMOS input pair and a class-A NMOS second
 stage, Miller-compensated with cap_cmim and a nulling rppd. Common-mode feedback
 senses the outputs through 150 kOhm rppd resistors into a degenerated PMOS error pair
 that sets part of the folding sinks. The gain network is 9 kOhm plus the 1 kOhm source
-in, and 10 kOhm back, on each side.
+in, and 10 kOhm back, on each side. With gain2 high a 4 kOhm branch (5 kOhm with the
+source) replaces the 9 kOhm one. Each branch reaches the summing node through
+transmission gates, one unit for the 10 kOhm feedback and gain -1 branches and two in
+parallel for the 5 kOhm gain -2 branch, so their on-resistance cancels in both ratios.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, and ground |
-| inp, inn | input | differential input through the internal 9 kOhm resistors, each driven from 1 kOhm |
-| outp, outn | output | outp - outn = -(inp - inn), 2 pF load each |
+| inp, inn | input | differential input through the internal 9 kOhm (gain -1) or 4 kOhm (gain -2) resistors, each driven from 1 kOhm |
+| outp, outn | output | outp - outn = -(inp - inn), or -2 (inp - inn) with gain2 high, 2 pF load each |
 | vocm | input | output common mode, 1.4 V, a MOS gate |
 | en | input | enable, active high, Schmitt input |
 | ibias | input | 10 uA into the pin, also in power-down |
+| gain2 | input | gain -2 when high, -1 when low, CMOS levels referred to vdd, driven to a rail in every state |
 
 ## Results
 
