@@ -43,7 +43,7 @@ figures:
 
 # outside CI: the model's THD over amplitude and frequency at every corner, written to doc/
 thd-record:
-	set -o pipefail; signoff sim $(CONFIG) model --samples 0 -j 3 --out build/thd_record | tee build/thd_record.log
+	set -o pipefail; signoff sim $(CONFIG) model --samples 0 -j 2 --out build/thd_record | tee build/thd_record.log
 	$(PYTHON) model/thd_record.py build/thd_record doc/thd_record
 
 # outside CI: the datasheet's results tables, from the last whole sign-off run

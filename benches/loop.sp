@@ -31,11 +31,11 @@ xln outn 0 cap_cmim w=36.5u l=36.5u
 
 * en high at dc leaves the off latch bistable, and at ff_hot gmin and source stepping
 * found a state with the bias generator near off. The operating point is therefore
-* taken as the macro powers up: a transient with the supplies ramped over 10 us and
-* held to 30 us (ngspice's optran), with no plain dc iteration first. Steps of 10 ns
+* taken as the macro powers up: a transient with the supplies ramped over 5 us and
+* held to 16 us (ngspice's optran), with no plain dc iteration first. Steps of 10 ns
 * stopped with timestep too small at ff, 3.6 V, -40 C with the core extracted
 .control
-optran 0 0 0 5n 30u 10u
+optran 0 0 0 5n 16u 5u
 op
 write loop_op.raw v(xdut.ota_on)
 

@@ -25,10 +25,10 @@ xln outn 0 cap_cmim w=36.5u l=36.5u
 
 * en high at dc leaves the off latch bistable, and at ff_hot gmin and source stepping
 * found a state with the bias generator near off. The operating point is therefore
-* taken as the macro powers up: a transient with the supplies ramped over 10 us and
-* held to 30 us (ngspice's optran), with no plain dc iteration first
+* taken as the macro powers up: a transient with the supplies ramped over 5 us and
+* held to 16 us (ngspice's optran), with no plain dc iteration first
 .control
-optran 0 0 0 10n 30u 10u
+optran 0 0 0 10n 16u 5u
 noise v(outp,outn) vsp dec 20 10 1meg
 write noise.raw noise1.all
 op

@@ -9,6 +9,7 @@ vocm vocm 0 {vcm}
 
 * gain2 from the parameter gain, inputs scaled by 1/gain
 .param gain=1
+.csparam gain_control={gain}
 vg2 g2x 0 {(gain-1)*vdd}
 rg2 g2x gain2 1k
 
@@ -30,7 +31,7 @@ tran 5n 8u 0 5n
 let vdiff = v(outp) - v(outn)
 meas tran vout avg vdiff from=7u to=8u
 * referred to the input through the closed-loop gain
-let vos_mv = -vout*1e3/gain
+let vos_mv = -vout*1e3/gain_control
 print vos_mv
 .endc
 .end

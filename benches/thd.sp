@@ -16,8 +16,8 @@ ven enx 0 pwl(0 0 0.5u 0 0.505u {vdd})
 ren enx en 1k
 
 * full scale, 0.75 V amplitude a side, after wake
-vsp sp 0 sin({vcm} {0.75/gain} 50k 6u)
-vsn sn 0 sin({vcm} {-0.75/gain} 50k 6u)
+vsp sp 0 sin({vcm} {0.75/gain} 50k 5u)
+vsn sn 0 sin({vcm} {-0.75/gain} 50k 5u)
 rsp sp inp 1k
 rsn sn inn 1k
 
@@ -27,7 +27,7 @@ xln outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save v(outp) v(outn)
-tran 2n 66u 0 5n
+tran 2n 55u 0 5n
 write thd.raw v(outp) v(outn)
 .endc
 .end

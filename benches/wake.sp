@@ -68,7 +68,7 @@ save @n.xcp.xsfp.nsg13_hv_nmos[vdss] @n.xcp.xsfn.nsg13_hv_nmos[vdss] @n.xcp.xscp
 save @n.xcp.xtail.nsg13_hv_pmos[vdss] @n.xcp.xlp.nsg13_hv_pmos[vdss] @n.xcp.xln.nsg13_hv_pmos[vdss]
 save @n.xcm.xsfp.nsg13_hv_nmos[vdss] @n.xcm.xsfn.nsg13_hv_nmos[vdss] @n.xcm.xscp.nsg13_hv_nmos[vdss] @n.xcm.xscn.nsg13_hv_nmos[vdss]
 save @n.xcm.xtail.nsg13_hv_pmos[vdss] @n.xcm.xlp.nsg13_hv_pmos[vdss] @n.xcm.xln.nsg13_hv_pmos[vdss]
-tran 1n 9u 0 2n
+tran 1n 7u 0 2n
 write wake.raw all
 .endc
 .end

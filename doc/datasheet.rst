@@ -301,55 +301,97 @@ Verilog-A model
 ---------------
 
 The model (rolda_ota_va, compiled by OpenVAF) stands for rolda_ota with its
-common-mode loop. It is placed in the kit's gain network and sense resistors and in the
-macro's estimated wire loads, so only the amplifier is modelled. It models the enabled
-state alone and has no supply, bias or enable pins.
+common-mode loop. It is placed in the kit's gain network, select switches and sense
+resistors and in the macro's estimated wire loads, so only the amplifier is modelled,
+and it runs at either gain. It models the enabled state alone and has no supply, bias
+or enable pins.
 
 The differential input, with an input-referred noise source of white and flicker
 density added, drives a pair current of islew times tanh(gm1 vid / (2 islew)). That
 current is gm1 vid / 2 for small signals and is limited to the slew current. It passes
-through one pole at fold_hz and flows into o1p and, inverted, into o1n. Each o1 node is
-loaded by g1 and c1. The common-mode error, vsense less vocm, passes through one pole at
+through one pole at fold_hz and flows into o1p and, inverted, into o1n. Each input
+carries the pair's capacitance cin, and each o1 node is loaded by g1 and c1 and held
+between its rails. The common-mode error, vsense less vocm, passes through one pole at
 cm_hz and draws gmc times that error from both o1 nodes. Each o1 node reaches its
-output through cc in series with rz and through cgd directly. Each output draws gm2
-times a fifth-order curve of its o1 voltage (u + a2 u^2 + a3 u^3 + a4 u^4 + a5 u^5), and
-is loaded by go2 to vocm and by co to ground.
+output through cc in series with rz and through cgd directly.
 
-The model testbench extracts the parameters at each corner from the whole macro with
-the extracted core. The amplifier's output nets are opened through zero-volt sources so
-that its output current can be read, and every operating point is taken as the macro
-powers up. The steps are as follows:
+Each output is a class-A stage. The driver draws iload plus gm2 times a fifth-order
+curve of its o1 voltage (u + a2 u^2 + a3 u^3 + a4 u^4 + a5 u^5) between ulo and uhi,
+the ends of the fitted range. Beyond them the curve is continued by the square law from
+its level and slope at each end, towards zero below, where the load's current iload
+alone pulls up, and towards the driver's largest current imax above. The driver leaves
+saturation near the bottom of the swing (vdsat, vknee) and the load near vdd
+(vdsat_load), so the model clips as the transistors do. Each output is loaded by go2 to
+vocm and by co to ground.
 
-- gm2, go2, co, cc, rz and cgd are fitted to the differential half circuit at the
-  output node from 1 kHz to 100 MHz (ac analysis).
-- gm1, g1, c1 and fold_hz are fitted at the o1 node with the Miller network known.
-- gmc and cm_hz are fitted to the common-mode half from 100 kHz to 30 MHz.
-- The second-stage curve is fitted to a dc sweep of the differential input over
-  +-1.6 V in 80 mV steps, on both sides along the real load line.
-- islew is taken from the 20 to 80 % slope of a 1.5 V differential step after a wake,
-  and scaled once so that the model's step has the same slope.
-- The white and flicker noise are fitted to the transistors' output noise above that
-  of the gain network, from 10 Hz to 1 MHz.
+The model testbench takes the parameters at each corner from its own decks of the
+whole macro with the extracted core, which start from one operating point taken as the
+macro powers up. The amplifier's output nets are opened through zero-volt sources so
+that its output current can be read. The parameters come from three sources.
 
-The model is then run through the unchanged thd testbench at the same corner. The
-model_thd row bounds the absolute difference between its THD and the transistors' at
-3 dB, so a model that is too optimistic fails as well as one that is too pessimistic. The
-step slope and the integrated output noise are compared as well, and the results
-table gives every parameter and comparison.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
 
-The model is fitted at 50 kHz, and above that it reads less distortion than the
-transistors. ``make thd-record`` also runs the thd testbench on the transistors at tt
-and 3.0 Vpp at 500 kHz and 1 MHz, where they read -91.1 and -75.1 dB against the
-model's -94.2 and -79.7 dB (THD record). The loop gain is lower there, so the input
-pair carries a larger error signal, and the model's first stage is a tanh rather than
-the curve of a MOS pair, which is the likely cause. The record above 200 kHz is
-therefore an estimate, optimistic by 3 to 5 dB at tt.
+   * - Source
+     - Parameters
+   * - the block's operating point and extracted netlist
+     - cin, c1 and co (wiring, junction and gate capacitance on each node), iload (the
+       load's drain current), imax (the driver's current with its gate at vdd), the o1
+       limits and vdd
+   * - ac analysis, fitted
+     - gm2, go2, cc, rz and cgd at the output node from 1 kHz to 100 MHz, gm1, g1 and
+       fold_hz at the o1 node, gmc and cm_hz on the common-mode half from 100 kHz to
+       30 MHz
+   * - dc sweep, fitted
+     - gm2 and a2 to a5 over +-1.6 V of differential input in 80 mV steps on both
+       sides along the real load line, and vdsat, vdsat_exponent, vdsat_load and vknee
+       from the sweep beyond that, to +-2.64 V
+   * - step and noise, fitted
+     - islew from the 20 to 80 % slope of a 1.5 V differential step, scaled once so
+       that the model's step has the same slope, and the white and flicker noise from
+       the transistors' output noise above that of the gain network, 10 Hz to 1 MHz
 
-The second-stage curve is fitted over about +-0.8 V a side, so the model holds up to
-3.2 Vpp differential and must not be used beyond it. The common-mode part is fitted
-above 100 kHz only, because below that the folded cascode's common-mode output
-conductance hides the error amplifier's transconductance. The model's common-mode
-behaviour below 100 kHz is therefore not fitted.
+The model is not fitted at 50 kHz. Its curve comes from dc and its dynamics from ac,
+and the step slope and the integrated noise are fitted, so they are not checks. What is
+compared is run on the transistors and on the model by the same decks at the same
+corner and bounded by rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Row
+     - Comparison
+     - Bound
+   * - model_thd
+     - THD at 3.0 Vpp differential, 50 kHz, gain -1 (the thd testbench)
+     - 3 dB
+   * - model_thd_gain2
+     - THD at 3.0 Vpp differential, 50 kHz, gain -2
+     - 3 dB
+   * - model_thd_overrange
+     - THD at 5.0 Vpp differential, 50 kHz, gain -1, where the transistors clip
+     - 3 dB
+   * - model_settling
+     - settling of a 1.5 V differential step to 0.5 mV
+     - 15 %
+   * - model_pm
+     - differential phase margin, loop broken at the outputs
+     - 5 degrees
+
+Each bound is taken on the absolute difference, so a model that is too optimistic
+fails as well as one that is too pessimistic. The results table gives every parameter
+and comparison at each corner.
+
+Above 200 kHz the model reads less distortion than the transistors. ``make
+thd-record`` also runs the thd testbench on the transistors at tt and 3.0 Vpp at
+500 kHz and 1 MHz, at both gains, and the THD record gives both beside the model's.
+The loop gain is lower there, so the input pair carries a larger error signal, and the
+model's first stage is a tanh rather than the curve of a MOS pair, which is the likely
+cause. The record above 200 kHz is therefore an estimate. The common-mode part is
+fitted above 100 kHz only, because below that the folded cascode's common-mode output
+conductance hides the error amplifier's transconductance.
 
 Layout
 ------

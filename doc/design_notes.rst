@@ -248,6 +248,25 @@ Layout
      - Read during the hand-over at ota_on, whose excursion also grew.
      - Not traced further, still above the 0 mV bound.
      - ``signoff run``, wake, extracted.
+   * - Via rules at the longer loads' gate bar
+     - DRC errors V1.a and V1.b at the upper load row of rolda_ota.
+     - The 3 um transistor's gate pads already carry via1 and Metal2 from the kit's
+       generator, and pgate landed another via1 on them.
+     - pgate lands with via2 on the pad's Metal2.
+     - ``signoff run signoff/rolda_ota.toml``, drc.
+   * - vcmfb stub against the cascode's Metal2
+     - DRC error M2.b beside the NMOS cascodes after the fixed sinks moved to a row of
+       their own.
+     - A vcmfb gate stub came within the Metal2 spacing of the cascode's source strap.
+     - The vcmfb line moved to 10.9 um and cut to the length of its taps.
+     - ``signoff run signoff/rolda_ota.toml``, drc.
+   * - Layout fault patch stale after the capacitors moved
+     - miller_via_missing no longer applied once the Miller capacitors were raised to
+       make room for the upper load row.
+     - The patch removes the top-plate via stack at its old coordinates.
+     - The via stack stays at its old coordinates, with a TopMetal1 strip up to the
+       raised capacitors, so the patch applies and LVS still fails with it.
+     - ``signoff run signoff/rolda_ota.toml``, faults.
 
 Wake and power-down hand-over
 -----------------------------
@@ -471,3 +490,37 @@ Gain of -2
        wide read -107.1 dB.
      - ``signoff sim thd`` at ss_cold, ``step`` at tt, gain 2, ``loop`` at ff_hot,
        gain 1, extracted.
+   * - Dynamic range at gain -2
+     - 83.7 dB at tt and 83.1 dB at ff_hot at gain -2 (86.8 and 86.2 dB at gain -1),
+       against the 84 dB aimed for.
+     - The flicker noise of the amplifier. At ff_hot, gain -2, the input pair gives
+       39.3 uV, the vcmfb sinks 35.4 uV, the cascode loads 33.8 uV and the fixed sinks
+       21.7 uV of the 74.2 uV total, each mostly flicker. Four times the gate area on
+       the loads and fixed sinks reached 83.9 dB at ff_hot (schematic).
+     - Loads and fixed sinks three times longer and wider (nine times the gate area) at
+       the same overdrive: loads of 126.88 um by 3 um (17 % wider than the scaled copy,
+       because the longer PMOS carries less current from the 1 um diode), fixed sinks
+       of 36.5 um by 6 um. The vcmfb sinks are kept, so the common-mode loop keeps its
+       pole. The loads then give 7.9 uV of flicker and the fixed sinks 5.9 uV at tt,
+       gain -2, and the pair and the vcmfb sinks dominate.
+     - ``signoff sim noise`` at tt and ff_hot, gain 1 and 2, extracted; the breakdown
+       with one group's gate area enlarged at a time, schematic.
+   * - Output common mode moved by the longer loads and sinks
+     - Up to 16 mV off vocm at ss_cold after a supply ramp, against 5.7 mV before.
+     - The 6 um sinks and 3 um loads no longer track their 2 um and 1 um diodes over
+       the corners (sinks about -2.9 % at ss_cold and +1.8 % at ff_hot).
+     - Widths matched at tt, then the sink width set to split the error between
+       ss_cold and ff_hot. The powerup_common_mode row reads the result.
+     - ``signoff sim powerup`` at every corner, extracted.
+   * - Wake excursion at ota_on tripled by the larger sources
+     - The ota_on edge moved the outputs 987, 1071 and 860 mV at tt, ss_cold and
+       ff_hot, against 404, 295 and 545 mV before.
+     - The new loads carry about ten times the gate charge (0.82 pC a side at ss_cold).
+       At ota_on it comes out of the 4 pF on vbp1, which rises 0.26 V for about 0.3 us,
+       and the larger fixed sinks pull vbn down 0.2 V the same way.
+     - Not fixed. Capacitors from ota_onb to pgate and from ota_on to ngate (0.41 and
+       0.19 pF) gave 495, 609 and 524 mV, and twice that gave 666, 361 and 955 mV with
+       the loads starting ahead of the vcmfb sinks. The hand-over stays open
+       (wake_excursion), and the gate-line charge belongs to its revision.
+     - ``signoff sim wake`` at every corner, extracted; the capacitors on the
+       schematic.

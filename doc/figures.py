@@ -31,7 +31,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 NOISE_BAND_HZ = (10, 1e6)
 # run folders of the rows with gain2 high
-GAIN2_SUFFIX = "_gain_2.0"
+GAIN2_SUFFIX = "_gain_2"
 # input edge of the step testbench, which post.py also assumes
 STEP_EDGE_S = 8e-6
 STEP_SHOWN_NS = (-20, 200)

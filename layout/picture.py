@@ -35,7 +35,7 @@ GROUPS = {
         ("folding sinks", r"xs[cf][pn]_|xsdummy_"),
         ("nmos cascodes", r"xnc[pn]$"),
         ("pmos cascodes", r"xpc[pn]$"),
-        ("loads", r"xl[pn]$"),
+        ("loads", r"xl[pn](_b)?$"),
         ("second stage", r"xd[pn]$"),
         ("second stage loads", r"xld[pn]$"),
         ("Miller capacitors", r"xcc[pn]\d$"),

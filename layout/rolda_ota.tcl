@@ -108,7 +108,11 @@ set y_snk 7.5
 set y_n2 16.6
 set y_pair 30.1
 set y_p2 41.6
-set y_p3 49.2
+set y_fix -6.8
+# the second-stage loads and everything above sit one load row higher
+set lift 15.2
+set y_rail1 48.9
+set y_p3 [expr {49.2 + $lift}]
 set x_drv 18.6
 set edge 37.9
 
@@ -116,11 +120,12 @@ set edge 37.9
 tap_row hvpsd hvpsc 0.0 0.6 36.9 $edge
 tap_row hvpsd hvpsc 4.3 4.7 36.9 $edge
 tap_row hvpsd hvpsc 22.2 22.8 36.9 $edge 0
+tap_row hvpsd hvpsc -12.6 -12.2 36.9 $edge
 foreach s {-1 1} {
     set xa [expr {$s * 37.3}]
     set xb [expr {$s * $edge}]
-    rect metal1 $xa 0.05 $xb 22.75
-    rect metal2 $xa 0.05 $xb 22.75
+    rect metal1 $xa -12.55 $xb 22.75
+    rect metal2 $xa -12.55 $xb 22.75
 }
 port_label vss metal2 -30 0.1 -29 0.5
 
@@ -143,20 +148,18 @@ foreach s {-1 1} {
     stack24 [expr {$s * $x_o1}] [pad_y $y_drv 2 1]
 }
 
-# folding sinks, common centroid: dummy, C F C pattern, dummy
-# The fixed part has 3.25 um fingers, its bottom edge level with the 4 um vcmfb units.
-set snk_order {d cp cn cn cp fp fn fn fp cp cn cn cp d}
+# vcmfb sinks, common centroid with dummies
+set snk_order {d cp cn cn cp cp cn cn cp d}
 set snk_pitch 5.3
 set y_ngate 10.25
-set y_vcmfb 11.35
+set y_vcmfb 10.9
 set y_upper 8.45
 set y_lower 6.55
-for {set i 0} {$i < 14} {incr i} {
-    set xu [expr {($i - 6.5) * $snk_pitch}]
+for {set i 0} {$i < 10} {incr i} {
+    set xu [expr {($i - 4.5) * $snk_pitch}]
     set role [lindex $snk_order $i]
-    set fixed [expr {[string index $role 0] eq "f"}]
-    set w [expr {$fixed ? 3.25 : 4}]
-    set yu [expr {$y_snk - (4 - $w) / 2.0}]
+    set w 4
+    set yu $y_snk
     set name [expr {$role eq "d" ? "xsdummy" : "xs$role"}]
     device ${name}_$i $nmos "w $w l 2 nf 2 $top" $xu $yu
     foreach k {0 2} {
@@ -173,9 +176,8 @@ for {set i 0} {$i < 14} {incr i} {
     gate_bar $xu $yu $w 2 2 1
     set upper [expr {([string index $role 1] eq "p") == ($xu < 0)}]
     set yd [expr {$upper ? $y_upper : $y_lower}]
-    if {$fixed && $upper} {set yd [expr {$yd - 0.25}]}
     via via2 $xu $yd 0.2 0.3
-    set yg [expr {$fixed ? $y_ngate : $y_vcmfb}]
+    set yg $y_vcmfb
     set xg [gpad $xu 2 2 0]
     rect metal2 [expr {$xg - 0.15}] [expr {$yu + $w / 2.0 + 0.1}] [expr {$xg + 0.15}] [expr {$yg + 0.15}]
     via via2 $xg $yg
@@ -184,26 +186,72 @@ for {set i 0} {$i < 14} {incr i} {
 # fold buses
 # The buses swap tracks at the centre, like the input lines, because the upper track
 # lies nearer the gate contacts and lines. foldn crosses on metal3, foldp on metal4.
-rect metal3 -36 [expr {$y_upper - 0.45}] -0.6 [expr {$y_upper + 0.45}]
-rect metal3 0.6 [expr {$y_lower - 0.45}] 36 [expr {$y_lower + 0.45}]
-rect metal3 -36 [expr {$y_lower - 0.45}] 0.2 [expr {$y_lower + 0.45}]
-rect metal3 -0.2 [expr {$y_lower - 0.45}] 0.2 [expr {$y_upper + 0.45}]
-rect metal3 -0.2 [expr {$y_upper - 0.45}] 36 [expr {$y_upper + 0.45}]
-via via3 -0.85 $y_upper
-via via3 0.85 $y_lower
-rect metal4 -1.0 [expr {$y_lower - 0.15}] -0.7 [expr {$y_upper + 0.15}]
-rect metal4 -1.0 [expr {$y_lower - 0.15}] 1.0 [expr {$y_lower + 0.15}]
-# vss shield between the buses and the gate lines, because the gate lines reach further
-# right, where foldn takes the upper track, and would couple more to foldn than to foldp
+proc fold_buses {y_up y_lo x_end} {
+    rect metal3 -$x_end [expr {$y_up - 0.45}] -0.6 [expr {$y_up + 0.45}]
+    rect metal3 0.6 [expr {$y_lo - 0.45}] $x_end [expr {$y_lo + 0.45}]
+    rect metal3 -$x_end [expr {$y_lo - 0.45}] 0.2 [expr {$y_lo + 0.45}]
+    rect metal3 -0.2 [expr {$y_lo - 0.45}] 0.2 [expr {$y_up + 0.45}]
+    rect metal3 -0.2 [expr {$y_up - 0.45}] $x_end [expr {$y_up + 0.45}]
+    via via3 -0.85 $y_up
+    via via3 0.85 $y_lo
+    rect metal4 -1.0 [expr {$y_lo - 0.15}] -0.7 [expr {$y_up + 0.15}]
+    rect metal4 -1.0 [expr {$y_lo - 0.15}] 1.0 [expr {$y_lo + 0.15}]
+}
+fold_buses $y_upper $y_lower 19.0
+# vss shield between the buses and the gate lines
 set y_shield 9.5
 rect metal3 -37.8 [expr {$y_shield - 0.15}] 37.8 [expr {$y_shield + 0.15}]
 foreach s {-1 1} {
     via via2 [expr {$s * 37.6}] $y_shield
 }
-# gate lines only as long as their taps, and 0.8 um apart, to keep vcmfb light
-rect metal3 -9.6 [expr {$y_ngate - 0.15}] 24.4 [expr {$y_ngate + 0.15}]
-rect metal3 -35 [expr {$y_vcmfb - 0.15}] 28.4 [expr {$y_vcmfb + 0.15}]
-port_label vcmfb metal3 -35 [expr {$y_vcmfb - 0.15}] -34 [expr {$y_vcmfb + 0.15}]
+# vcmfb only as long as its taps, clear of the short ngate piece, to keep it light
+set x_nriser 22.5
+rect metal3 20.8 [expr {$y_ngate - 0.15}] 24.4 [expr {$y_ngate + 0.15}]
+rect metal3 -20.0 [expr {$y_vcmfb - 0.15}] 17.6 [expr {$y_vcmfb + 0.15}]
+port_label vcmfb metal3 -20 [expr {$y_vcmfb - 0.15}] -19 [expr {$y_vcmfb + 0.15}]
+
+# fixed sinks in a row of their own below the drivers, common centroid
+# The dummies are single fingers to keep the row inside the cell.
+set fix_w 9.125
+set fix_l 6
+set fix_order {d fp fn fn fp d}
+set fix_x {-30.9 -20.8 -7.5 7.5 20.8 30.9}
+set y_fup [expr {$y_fix + 0.95}]
+set y_flo [expr {$y_fix - 0.95}]
+set y_ng2 -0.9
+set y_fbot [expr {$y_fix - $fix_w / 2.0}]
+set y_ftop [expr {$y_fix + $fix_w / 2.0}]
+foreach role $fix_order xu $fix_x {
+    if {$role eq "d"} {
+        device xsdummy_f[expr {$xu < 0 ? 0 : 1}] $nmos "w $fix_w l $fix_l nf 1 $top" $xu $y_fix
+        foreach k {0 1} {
+            set x [strip $xu 1 $fix_l $k]
+            rect metal2 [expr {$x - 0.1}] -12.4 [expr {$x + 0.1}] [expr {$y_fbot + 0.1}]
+        }
+        set x0 [strip $xu 1 $fix_l 0]
+        gate_bar $xu $y_fix $fix_w 1 $fix_l 1 [expr {$x0 - 0.15}]
+        rect metal1 [expr {$x0 - 0.15}] [expr {$y_ftop - 0.5}] [expr {$x0 + 0.3}] [expr {$y_ftop + 0.2}]
+        continue
+    }
+    device xs${role}_[expr {$xu < 0 ? 0 : 1}] $nmos "w $fix_w l $fix_l nf 2 $top" $xu $y_fix
+    foreach k {0 2} {
+        set x [strip $xu 2 $fix_l $k]
+        rect metal2 [expr {$x - 0.1}] -12.4 [expr {$x + 0.1}] [expr {$y_fbot + 0.1}]
+    }
+    gate_bar $xu $y_fix $fix_w 2 $fix_l 1
+    set upper [expr {([string index $role 1] eq "p") == ($xu < 0)}]
+    via via2 $xu [expr {$upper ? $y_fup : $y_flo}] 0.2 0.3
+    set xg [gpad $xu 2 $fix_l 0]
+    rect metal2 [expr {$xg - 0.15}] [expr {$y_ftop + 0.1}] [expr {$xg + 0.15}] [expr {$y_ng2 + 0.15}]
+    via via2 $xg $y_ng2
+}
+fold_buses $y_fup $y_flo 21.2
+
+# ngate down to the fixed row
+rect metal3 [expr {[gpad -20.8 2 $fix_l 0] - 0.3}] [expr {$y_ng2 - 0.15}] [expr {$x_nriser + 0.3}] [expr {$y_ng2 + 0.15}]
+rect metal4 [expr {$x_nriser - 0.15}] [expr {$y_ng2 - 0.2}] [expr {$x_nriser + 0.15}] [expr {$y_ngate + 0.2}]
+via via3 $x_nriser $y_ng2
+via via3 $x_nriser $y_ngate
 
 # nmos cascodes
 set x_ncas 9.0
@@ -354,12 +402,12 @@ port_label inn metal3 -16 [expr {$y_high - 0.15}] -15 [expr {$y_high + 0.15}]
 
 # fold trunks: sinks, nmos cascodes, pair
 set x_fold 6.5
-rect metal4 [expr {-$x_fold - 0.15}] [expr {$y_upper - 0.2}] [expr {-$x_fold + 0.15}] [expr {$y_pfoldp + 0.2}]
-rect metal4 [expr {$x_fold - 0.15}] [expr {$y_upper - 0.2}] [expr {$x_fold + 0.15}] [expr {$y_pfoldn + 0.2}]
-foreach y [list $y_upper $y_nfold $y_pfoldp] {
+rect metal4 [expr {-$x_fold - 0.15}] [expr {$y_fup - 0.2}] [expr {-$x_fold + 0.15}] [expr {$y_pfoldp + 0.2}]
+rect metal4 [expr {$x_fold - 0.15}] [expr {$y_fup - 0.2}] [expr {$x_fold + 0.15}] [expr {$y_pfoldn + 0.2}]
+foreach y [list $y_fup $y_upper $y_nfold $y_pfoldp] {
     via via3 -$x_fold $y
 }
-foreach y [list $y_upper $y_nfold $y_pfoldn] {
+foreach y [list $y_fup $y_upper $y_nfold $y_pfoldn] {
     via via3 $x_fold $y
 }
 
@@ -383,7 +431,7 @@ pair hvnsd -22.7 24.05 -19.1 24.45
 pair hvnsc -22.6 24.17 -19.2 24.33
 pair metal1 -23.65 24.1 -19.15 24.4
 pair via1 -23.6 24.15 -23.4 24.35
-pair metal2 -23.65 24.1 -23.35 45.5
+pair metal2 -23.65 24.1 -23.35 [expr {$y_rail1 + 0.35}]
 pair metal3 -23.0 [expr {$y_lp - 0.5}] -17.8 [expr {$y_lp + 0.5}]
 pair metal3 -22.1 [expr {$y_po1 - 0.5}] -19.9 [expr {$y_po1 + 0.5}]
 gate_bar -$x_pcas $y_pair 10 4 0.5 1
@@ -397,54 +445,83 @@ for {set k 0} {$k < 4} {incr k} {
 rect metal3 -23.0 [expr {$y_vbpc - 0.15}] 23.0 [expr {$y_vbpc + 0.15}]
 port_label vbpc metal3 -23 [expr {$y_vbpc - 0.15}] -22 [expr {$y_vbpc + 0.15}]
 
-# tail and cascode loads, gates at the bottom, sources up to the vdd rail
-set x_load 12.4
+# tail and cascode loads, gates at the bottom, sources up to the vdd rails
+# Each load is drawn in two parts, 4 fingers beside the tail and 9 in the row above,
+# level at the bottom with the tail so that one gate bar serves both.
 set y_p2d 40.85
 set y_p2t 41.35
-rect nwell -37.5 37.6 37.5 54.2
-tap_row hvnsd hvnsc 45.15 45.55 36.8 37.6
-tap_row hvnsd hvnsc 53.0 53.5 36.8 37.6
+set load_w 9.76
+set load_l 3
+set y_rail2 [expr {45.15 + $lift}]
+set y_rail3 [expr {53.0 + $lift}]
+set y_la [expr {38.6 + $load_w / 2.0}]
+set y_lb 54.92
+set x_la 15.02
+set x_lb 16.15
+rect nwell -37.5 37.6 37.5 [expr {54.2 + $lift}]
+tap_row hvnsd hvnsc $y_rail1 [expr {$y_rail1 + 0.4}] 36.8 37.6
+tap_row hvnsd hvnsc $y_rail2 [expr {$y_rail2 + 0.4}] 36.8 37.6
+tap_row hvnsd hvnsc $y_rail3 [expr {$y_rail3 + 0.5}] 36.8 37.6
 foreach s {-1 1} {
     set xa [expr {$s * 37.0}]
     set xb [expr {$s * 37.6}]
-    rect metal1 $xa 45.2 $xb 53.45
-    rect metal2 $xa 45.2 $xb 53.45
+    rect metal1 $xa [expr {$y_rail1 + 0.05}] $xb [expr {$y_rail3 + 0.45}]
+    rect metal2 $xa [expr {$y_rail1 + 0.05}] $xb [expr {$y_rail3 + 0.45}]
 }
-port_label vdd metal2 -30 53.1 -29 53.4
+port_label vdd metal2 -30 [expr {$y_rail3 + 0.1}] -29 [expr {$y_rail3 + 0.4}]
+set rail1 [expr {$y_rail1 + 0.2}]
+set rail2 [expr {$y_rail2 + 0.2}]
 device xtail $pmos "w 6 l 1 nf 10 $bot" 0 $y_p2
-device xlp $pmos "w 6 l 1 nf 6 $bot" -$x_load $y_p2
-device xln $pmos "w 6 l 1 nf 6 $bot" $x_load $y_p2 1
 for {set k 0} {$k <= 10} {incr k} {
     set x [strip 0 10 1 $k]
     if {$k % 2 == 0} {
-        rect metal2 [expr {$x - 0.1}] [expr {$y_p2 + 2.6}] [expr {$x + 0.1}] 45.3
+        rect metal2 [expr {$x - 0.1}] [expr {$y_p2 + 2.6}] [expr {$x + 0.1}] $rail1
     } else {
         via via2 $x $y_p2d 0.2 0.3
     }
 }
 rect metal3 -5.8 [expr {$y_p2 - 1.0}] 5.8 $y_p2
-for {set k 0} {$k <= 6} {incr k} {
-    set x [strip -$x_load 6 1 $k]
-    if {$k % 2 == 0} {
-        pair metal2 [expr {$x - 0.1}] [expr {$y_p2 + 2.6}] [expr {$x + 0.1}] 45.3
-    } else {
-        pair via2 [expr {$x - 0.1}] [expr {$y_p2d - 0.15}] [expr {$x + 0.1}] [expr {$y_p2d + 0.15}]
+
+# load parts: name, fingers, centre, row, rail
+foreach {name nf xc y rail} [list xlp 4 $x_la $y_la $rail1 xlp_b 9 $x_lb $y_lb $rail2] {
+    set side [string map {xlp xln} $name]
+    device $name $pmos "w $load_w l $load_l nf $nf $bot" -$xc $y
+    device $side $pmos "w $load_w l $load_l nf $nf $bot" $xc $y 1
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [strip -$xc $nf $load_l $k]
+        if {$k % 2 == 0} {
+            pair metal2 [expr {$x - 0.1}] [expr {$y + $load_w / 2.0 - 0.4}] [expr {$x + 0.1}] $rail
+        } else {
+            pair via2 [expr {$x - 0.1}] [expr {$y - 0.9}] [expr {$x + 0.1}] [expr {$y - 0.6}]
+        }
     }
+    set x1 [expr {[strip -$xc $nf $load_l 1] - 0.2}]
+    set x2 [expr {[strip -$xc $nf $load_l [expr {$nf % 2 ? $nf : $nf - 1}]] + 0.2}]
+    pair metal3 $x1 [expr {$y - 1.0}] $x2 $y
 }
-pair metal3 -18.3 [expr {$y_p2 - 1.0}] -8.9 $y_p2
-gate_bar 0 $y_p2 6 6 1 -1 -16.69 27.4
+gate_bar 0 $y_p2 6 10 1 -1 [expr {-$x_la - 7.0}] 27.4
 rect metal1 26.8 38.0 27.4 38.6
 via via1 27.085 38.3
 via metal2 27.085 38.3 0.4 0.5
 stack24 27.085 38.3
 
-# tail trunk to the pair well tap, lp trunks to the pmos cascodes
+# upper load row gate bar, on pgate through the riser
+set y_lbg [expr {$y_lb - $load_w / 2.0 - 0.085}]
+gate_bar 0 $y_lb $load_w 9 $load_l -1 [expr {-$x_lb - 15.0}] [expr {$x_lb + 15.0}]
+set x_lbg [expr {$x_lb + 3 * ($load_l + 0.38) + 0.31}]
+via metal2 $x_lbg $y_lbg 0.4 0.5
+stack24 $x_lbg $y_lbg
+rect metal4 [expr {$x_lbg - 0.2}] [expr {$y_lbg - 0.2}] 27.235 [expr {$y_lbg + 0.2}]
+
+# tail trunk to the pair well tap, lp trunks to the pmos cascodes and both load parts
 rect metal4 -0.15 $y_tail 0.15 [expr {$y_p2t + 0.2}]
 via via3 0 $y_p2t
 stack24 0 $y_tail
-pair metal4 -18.15 [expr {$y_lp - 0.2}] -17.85 [expr {$y_p2t + 0.2}]
+pair metal4 -18.15 [expr {$y_lp - 0.2}] -17.85 [expr {$y_lb - 0.3}]
 pair via3 -18.1 [expr {$y_lp - 0.1}] -17.9 [expr {$y_lp + 0.1}]
-pair via3 -18.1 [expr {$y_p2t - 0.1}] -17.9 [expr {$y_p2t + 0.1}]
+foreach y [list $y_la $y_lb] {
+    pair via3 -18.1 [expr {$y - 0.6}] -17.9 [expr {$y - 0.4}]
+}
 
 # pmos gate line switches
 set x_sp1p 29.5
@@ -455,15 +532,15 @@ rect metal3 24.0 41.05 29.3 41.35
 via via2 24.11 41.2
 via via2 29.11 41.2
 via via3 27.085 41.2
-rect metal4 26.935 14.2 27.235 41.35
+rect metal4 26.935 14.2 27.235 [expr {$y_lbg + 0.2}]
 via via2 29.89 42.5
 rect metal3 27.7 42.3 30.1 42.7
 via via3 27.915 42.5
 rect metal4 27.765 14.2 28.065 42.65
 port_label vbp1 metal4 27.765 20 28.065 21
 via via2 24.89 42.2
-rect metal3 24.74 41.9 25.04 45.5
-via via2 24.89 45.35
+rect metal3 24.74 41.9 25.04 [expr {$rail1 + 0.15}]
+via via2 24.89 $rail1
 set y_sp1t_g [pad_y $y_p2 2 -1]
 pad_grow $x_sp1t $y_p2 2 -1 0.12
 stack24 $x_sp1t $y_sp1t_g
@@ -477,37 +554,37 @@ pair metal4 29.35 [expr {$y_onb - 0.2}] 29.65 $y_sp1p_g
 pair via3 29.4 [expr {$y_onb - 0.1}] 29.6 [expr {$y_onb + 0.1}]
 
 # second stage loads
-set y_out 49.2
+set y_out $y_p3
 device xldp $pmos "w 6 l 1 nf 25 $bot" -$x_drv $y_p3
 device xldn $pmos "w 6 l 1 nf 25 $bot" $x_drv $y_p3 1
 for {set k 0} {$k <= 25} {incr k} {
     set x [strip -$x_drv 25 1 $k]
     if {$k % 2 == 0} {
-        pair metal2 [expr {$x - 0.1}] [expr {$y_p3 + 2.6}] [expr {$x + 0.1}] 53.3
+        pair metal2 [expr {$x - 0.1}] [expr {$y_p3 + 2.6}] [expr {$x + 0.1}] [expr {$y_rail3 + 0.3}]
     } else {
         pair via2 [expr {$x - 0.1}] [expr {$y_out - 0.15}] [expr {$x + 0.1}] [expr {$y_out + 0.15}]
     }
 }
 pair metal3 -35.3 [expr {$y_out - 0.5}] -1.05 [expr {$y_out + 0.5}]
 gate_bar 0 $y_p3 6 25 1 -1 -36.0 36.0
-port_label vbpo metal1 -1 46.0 1 46.15
+port_label vbpo metal1 -1 [expr {46.0 + $lift}] 1 [expr {46.15 + $lift}]
 port_label outp metal3 -3 [expr {$y_out - 0.4}] -2 [expr {$y_out + 0.4}]
 port_label outn metal3 2 [expr {$y_out - 0.4}] 3 [expr {$y_out + 0.4}]
 
 # output trunks: drivers, loads, capacitor bottom plates
-set y_plate 56.6
+set y_plate [expr {56.6 + $lift}]
 foreach x {-35.0 -31.0} {
-    pair metal4 [expr {$x - 0.25}] [expr {$y_drv - 0.3}] [expr {$x + 0.25}] 57.5
+    pair metal4 [expr {$x - 0.25}] [expr {$y_drv - 0.3}] [expr {$x + 0.25}] [expr {57.5 + $lift}]
     foreach y [list $y_drv $y_out] {
         pair via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
-    pair via4 [expr {$x - 0.13}] 57.07 [expr {$x + 0.13}] 57.33
+    pair via4 [expr {$x - 0.13}] [expr {57.07 + $lift}] [expr {$x + 0.13}] [expr {57.33 + $lift}]
 }
 
 # miller capacitors, four units a side
 set cap_w 17.2
 set cap_l 19.36
-set cap_rows {66.88 88.04}
+set cap_rows [list [expr {66.88 + $lift}] [expr {88.04 + $lift}]]
 set unit 0
 foreach y $cap_rows {
     foreach x {-28.5 -9.5} {
@@ -517,8 +594,8 @@ foreach y $cap_rows {
     }
     pair metal6 -20.5 [expr {$y - 1.0}] -17.5 [expr {$y + 1.0}]
 }
-pair metal5 -37.7 $y_plate -0.3 98.32
-pair metal6 -10.5 75.8 -8.5 79.1
+pair metal5 -37.7 $y_plate -0.3 [expr {98.32 + $lift}]
+pair metal6 -10.5 [expr {75.8 + $lift}] -8.5 [expr {79.1 + $lift}]
 
 # capacitor top plates down to the nulling resistors
 pair metal4 [expr {-$x_rz - 0.15}] [expr {$y_n2 - 3.44}] [expr {-$x_rz + 0.15}] 54.75
@@ -526,6 +603,7 @@ pair via4 [expr {-$x_rz - 0.13}] 54.4 [expr {-$x_rz + 0.13}] 54.66
 pair metal5 -17.6 54.3 -15.4 56.0
 pair via5 -16.92 55.0 -16.08 55.84
 pair metal6 -17.5 54.3 -15.5 57.8
+pair metal6 -17.5 57.8 -15.5 [lindex $cap_rows 0]
 
 # The cell is written as GDS only. A rolda_ota.mag left in build/gds would be
 # loaded by the next build and painted over, keeping stale shapes.

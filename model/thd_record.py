@@ -13,42 +13,32 @@ from measure import rawfile, spectrum  # noqa: E402
 from model import bench  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-AMPLITUDES_VPP = (0.3, 0.6, 1.0, 1.5, 2.0, 2.5, 3.0)
+GAINS = (1, 2)
+AMPLITUDES_VPP = (0.3, 0.6, 1.0, 1.5, 2.0, 2.5, 3.0, 5.0)
 FREQUENCIES_HZ = (10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6)
 CHECK_CORNER = "tt"
 CHECK_HZ = (500e3, 1e6)
 SETTLE_S = 20e-6
-WORKERS = 6
+WORKERS = 3
 COMMAND = "make thd-record"
+# the model testbench's own figures at 50 kHz, by gain: 3.0 Vpp model and transistors
+REFERENCE = {1: ("thd_model_db", "thd_transistors_db"), 2: ("thd_gain2_model_db", "thd_gain2_transistors_db")}
 
 
-def corner_values(run, corner):
-    """vdd and vcm of a corner, from the header of the model testbench's run there."""
-    values = {}
-    for line in (run / "header.spice").read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".param"] and "=" in words[1]:
-            name, value = words[1].split("=", 1)
-            values[name] = float(value)
-    for name in ("vdd", "vcm"):
-        if name not in values:
-            raise SystemExit(f"{run / 'header.spice'} sets no {name}")
-    return values
-
-
-def deck(run, frequency):
+def deck(run, frequency, gain):
     parameters = json.loads((run / "model_parameters.json").read_text())
     circuit = bench.model_circuit(run / "rolda_ota.osdi", bench.model_card("rolda_ota_model", parameters),
                                   header=(run / "header.spice").read_text(),
                                   cells=(run / "cells.spice").read_text())
-    lines = [f"rolda model: thd at {frequency:g} Hz", circuit,
-             "vdd vdd 0 {vdd}", "vocm vocm 0 {vcm}"]
+    lines = [f"rolda model: thd at {frequency:g} Hz, gain -{gain}", circuit,
+             "vdd vdd 0 {vdd}", "vocm vocm 0 {vcm}", f"vg2 g2x 0 {{{gain - 1}*vdd}}",
+             "rg2 g2x gain2 1k"]
     for k, amplitude in enumerate(AMPLITUDES_VPP):
-        side = amplitude / 4
-        lines += [f"vsp{k} sp{k} 0 sin({{vcm}} {side} {frequency})",
-                  f"vsn{k} sn{k} 0 sin({{vcm}} {-side} {frequency})",
+        side = amplitude / 4 / gain
+        lines += [f"vsp{k} sp{k} 0 sin({{vcm}} {side:g} {frequency:g})",
+                  f"vsn{k} sn{k} 0 sin({{vcm}} {-side:g} {frequency:g})",
                   f"rsp{k} sp{k} inp{k} 1k", f"rsn{k} sn{k} inn{k} 1k",
-                  f"x{k} vdd 0 inp{k} inn{k} outp{k} outn{k} vocm vdd 0 rolda",
+                  f"x{k} vdd 0 inp{k} inn{k} outp{k} outn{k} vocm vdd gain2 0 rolda",
                   f"xlp{k} outp{k} 0 cap_cmim w=36.5u l=36.5u",
                   f"xln{k} outn{k} 0 cap_cmim w=36.5u l=36.5u"]
     outputs = " ".join(f"v(outp{k}) v(outn{k})" for k in range(len(AMPLITUDES_VPP)))
@@ -61,10 +51,10 @@ def deck(run, frequency):
     return "\n".join(lines)
 
 
-def simulate(run, spice, corner, frequency):
-    folder = run.parent.parent.parent / "thd_record" / corner / f"{frequency:g}"
+def simulate(run, spice, corner, frequency, gain):
+    folder = run.parent.parent.parent / "thd_record" / corner / f"gain{gain}" / f"{frequency:g}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "record.sp").write_text(deck(run, frequency))
+    (folder / "record.sp").write_text(deck(run, frequency, gain))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(spice))
     with open(folder / "record.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "record.sp"], cwd=folder, env=env,
@@ -81,16 +71,16 @@ def simulate(run, spice, corner, frequency):
     except (ValueError, KeyError, rawfile.RawfileError) as failure:
         for amplitude in AMPLITUDES_VPP:
             results[amplitude] = f"failed: {failure} ({folder / 'record.log'})"
-    return corner, frequency, results
+    return (corner, gain), frequency, results
 
 
-def check_transistors(run, spice, frequency):
+def check_transistors(run, spice, frequency, gain):
     """The transistors (the netlist that the model testbench simulated) in the thd testbench
     at a higher frequency, at 3.0 Vpp, as a check on the record."""
-    folder = run.parent.parent.parent / "thd_record" / "transistors" / f"{frequency:g}"
+    folder = run.parent.parent.parent / "thd_record" / "transistors" / f"gain{gain}" / f"{frequency:g}"
     folder.mkdir(parents=True, exist_ok=True)
     circuit = (run / "header.spice").read_text() + (run / "cells.spice").read_text() + bench.top_level()
-    (folder / "thd.sp").write_text(bench.thd_deck(circuit, frequency))
+    (folder / "thd.sp").write_text(bench.thd_deck(circuit, frequency, gain=gain))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(spice))
     with open(folder / "thd.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "thd.sp"], cwd=folder, env=env,
@@ -98,22 +88,29 @@ def check_transistors(run, spice, frequency):
     try:
         if status != 0:
             raise ValueError(f"ngspice exited with {status}")
-        return "check", frequency, bench.thd_of(rawfile.read_one(folder / "thd.raw"), frequency)
+        return gain, frequency, bench.thd_of(rawfile.read_one(folder / "thd.raw"), frequency)
     except (ValueError, KeyError, rawfile.RawfileError) as failure:
-        return "check", frequency, f"failed: {failure} ({folder / 'thd.log'})"
+        return gain, frequency, f"failed: {failure} ({folder / 'thd.log'})"
 
 
-def table_rst(corner, grid, reference):
+def table_rst(title, grid):
     header = ["Vpp"] + [f"{f / 1e3:g} kHz" for f in FREQUENCIES_HZ]
     rows = [header] + [[f"{a:g}"] + [cell(grid[f][a]) for f in FREQUENCIES_HZ] for a in AMPLITUDES_VPP]
-    text = [f"{corner}", "~" * len(corner), "",
-            f"The model testbench at this corner read {reference['thd_model_db']:.1f} dB for the model "
-            f"and {reference['thd_transistors_db']:.1f} dB for the transistors at 3.0 Vpp and 50 kHz.", "",
-            ".. list-table::", "   :header-rows: 1", ""]
+    text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for row in rows:
         text.append("   * - " + row[0])
         text += [f"     - {value}" for value in row[1:]]
-    return "\n".join(text + [""])
+    return text + [""]
+
+
+def corner_rst(corner, grids, reference):
+    text = [corner, "~" * len(corner), ""]
+    readings = [f"{reference[model]:.1f} dB for the model and {reference[transistors]:.1f} dB for the transistors "
+                f"at gain -{gain}" for gain, (model, transistors) in REFERENCE.items()]
+    text += [f"At 3.0 Vpp and 50 kHz the model testbench read {' and '.join(readings)}.", ""]
+    for gain in GAINS:
+        text += table_rst(f"gain -{gain}", grids[corner, gain])
+    return "\n".join(text)
 
 
 def cell(value):
@@ -126,9 +123,10 @@ def model_figures(run):
         name, _, value = line.partition(" = ")
         if value:
             figures[name.strip()] = float(value)
-    for name in ("thd_model_db", "thd_transistors_db"):
-        if name not in figures:
-            raise SystemExit(f"{run / 'command.log'} has no {name}")
+    for names in REFERENCE.values():
+        for name in names:
+            if name not in figures:
+                raise SystemExit(f"{run / 'command.log'} has no {name}")
     return figures
 
 
@@ -138,15 +136,20 @@ def plot(grids, transistors, png):
     import matplotlib.pyplot as plt
 
     figure, (by_amplitude, by_frequency) = plt.subplots(1, 2, figsize=(8, 3.6), dpi=100)
-    for corner, grid in grids.items():
-        points = [(a, grid[50e3][a]) for a in AMPLITUDES_VPP if isinstance(grid[50e3][a], float)]
-        by_amplitude.semilogx(*zip(*points), marker="o", label=corner)
-        points = [(f, grid[f][3.0]) for f in FREQUENCIES_HZ if isinstance(grid[f][3.0], float)]
-        by_frequency.semilogx(*zip(*points), marker="o", label=corner)
-    points = [(f, value) for f, value in transistors.items() if isinstance(value, float)]
-    if points:
-        by_frequency.semilogx(*zip(*points), linestyle="none", marker="x", color="black",
-                              label=f"transistors, {CHECK_CORNER}")
+    styles = {1: "-", 2: "--"}
+    for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
+        for gain in GAINS:
+            grid = grids[corner, gain]
+            label = f"{corner}, gain -{gain}"
+            points = [(a, grid[50e3][a]) for a in AMPLITUDES_VPP if isinstance(grid[50e3][a], float)]
+            by_amplitude.semilogx(*zip(*points), styles[gain], marker="o", color=color, label=label)
+            points = [(f, grid[f][3.0]) for f in FREQUENCIES_HZ if isinstance(grid[f][3.0], float)]
+            by_frequency.semilogx(*zip(*points), styles[gain], marker="o", color=color, label=label)
+    for gain, marker in zip(GAINS, ("x", "+")):
+        points = [(f, value) for (g, f), value in transistors.items() if g == gain and isinstance(value, float)]
+        if points:
+            by_frequency.semilogx(*zip(*points), linestyle="none", marker=marker, color="black",
+                                  label=f"transistors, {CHECK_CORNER}, gain -{gain}")
     by_amplitude.set(xlabel="output (Vpp differential)", ylabel="THD (dB)", title="50 kHz")
     by_frequency.set(xlabel="frequency (Hz)", ylabel="THD (dB)", title="3.0 Vpp differential")
     by_amplitude.set_xticks(AMPLITUDES_VPP, [f"{a:g}" for a in AMPLITUDES_VPP])
@@ -154,10 +157,18 @@ def plot(grids, transistors, png):
     for axes in (by_amplitude, by_frequency):
         axes.axhline(-74, color="grey", linestyle="--", linewidth=1)
         axes.grid(True, which="both", linewidth=0.3)
-        axes.legend(fontsize=8)
+        axes.legend(fontsize=6)
     figure.suptitle("THD of the Verilog-A model, parameters from each corner (make thd-record)", fontsize=9)
     figure.tight_layout()
     figure.savefig(png, metadata={"Software": "model/thd_record.py"})
+
+
+def shown(path):
+    """A path as given from the project's root where it lies inside it."""
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
 
 
 def main():
@@ -173,48 +184,57 @@ def main():
                 raise SystemExit(f"{run / name} is missing: run the model testbench at {corner} first")
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        checks = [pool.submit(check_transistors, runs[CHECK_CORNER], spice, f) for f in CHECK_HZ]
-        records = [pool.submit(simulate, runs[c], spice, c, f) for c in CORNERS for f in FREQUENCIES_HZ]
+        checks = [pool.submit(check_transistors, runs[CHECK_CORNER], spice, f, g) for g in GAINS for f in CHECK_HZ]
+        records = [pool.submit(simulate, runs[c], spice, c, f, g)
+                   for c in CORNERS for g in GAINS for f in FREQUENCIES_HZ]
         finished = [job.result() for job in records]
-        transistors = {frequency: value for _, frequency, value in (job.result() for job in checks)}
-    grids = {c: {} for c in CORNERS}
-    for corner, frequency, results in finished:
-        grids[corner][frequency] = results
+        transistors = {(gain, frequency): value for gain, frequency, value in (job.result() for job in checks)}
+    grids = {(c, g): {} for c in CORNERS for g in GAINS}
+    for key, frequency, results in finished:
+        grids[key][frequency] = results
 
     with open(stem.with_suffix(".csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "vpp", "frequency_hz", "thd_db"])
+        writer.writerow(["corner", "gain", "vpp", "frequency_hz", "thd_db"])
         for corner in CORNERS:
-            for frequency in FREQUENCIES_HZ:
-                for amplitude in AMPLITUDES_VPP:
-                    writer.writerow([corner, amplitude, f"{frequency:g}", cell(grids[corner][frequency][amplitude])])
+            for gain in GAINS:
+                for frequency in FREQUENCIES_HZ:
+                    for amplitude in AMPLITUDES_VPP:
+                        writer.writerow([corner, -gain, amplitude, f"{frequency:g}",
+                                         cell(grids[corner, gain][frequency][amplitude])])
 
     title = "THD record of the Verilog-A model"
-    sections = [f".. generated by model/thd_record.py through `{COMMAND}`; do not edit", "",
+    command = " ".join(["python3 model/thd_record.py"] + sys.argv[1:])
+    sections = [f".. generated by `{command}` from the model testbench's runs at {', '.join(CORNERS)} in the "
+                f"sign-off run {shown(out)} (`{COMMAND}` makes both); do not edit", "",
                 title, "=" * len(title), "",
                 "THD (dB) of the model in the kit's gain network and 2 pF loads, with the parameters "
                 "that the model testbench extracted from the transistors (rolda_ota and rolda_cmfb "
-                "extracted) at each corner. Each figure is a coherent FFT of the last two periods "
-                f"after {SETTLE_S * 1e6:g} us. A failed simulation is written as failed, with its log.", ""]
+                "extracted) at each corner, at gain -1 and at gain -2 (gain2 high, the input scaled by 1/2 "
+                "so that the output amplitude is the same). Each figure is a coherent FFT of the last two "
+                f"periods after {SETTLE_S * 1e6:g} us. A failed simulation is written as failed, with its log.", ""]
     for corner in CORNERS:
-        sections.append(table_rst(corner, grids[corner], model_figures(runs[corner])))
+        sections.append(corner_rst(corner, grids, model_figures(runs[corner])))
 
     heading = "Model against transistors above 50 kHz"
     sections += [heading, "~" * len(heading), "",
-                 f"The model is fitted at 50 kHz. As a check, the thd testbench was run on the transistors "
-                 f"at {CHECK_CORNER} and 3.0 Vpp at higher frequencies (same netlist as the model testbench).", "",
+                 f"The model is fitted to dc and small-signal characteristics and compared with the transistors "
+                 f"at 50 kHz only. As a check, the thd testbench was run on the transistors at {CHECK_CORNER} and "
+                 f"3.0 Vpp at higher frequencies (same netlist as the model testbench).", "",
                  ".. list-table::", "   :header-rows: 1", "",
-                 "   * - frequency", "     - model (dB)", "     - transistors (dB)"]
-    for frequency in CHECK_HZ:
-        sections += [f"   * - {frequency / 1e3:g} kHz", f"     - {cell(grids[CHECK_CORNER][frequency][3.0])}",
-                     f"     - {cell(transistors[frequency])}"]
+                 "   * - gain", "     - frequency", "     - model (dB)", "     - transistors (dB)"]
+    for gain in GAINS:
+        for frequency in CHECK_HZ:
+            sections += [f"   * - -{gain}", f"     - {frequency / 1e3:g} kHz",
+                         f"     - {cell(grids[CHECK_CORNER, gain][frequency][3.0])}",
+                         f"     - {cell(transistors[gain, frequency])}"]
     sections.append("")
     stem.with_suffix(".rst").write_text("\n".join(sections))
     plot(grids, transistors, stem.with_suffix(".png"))
 
-    failures = [f"{c} {f:g} Hz {a} Vpp: {grids[c][f][a]}" for c in CORNERS for f in FREQUENCIES_HZ
-                for a in AMPLITUDES_VPP if not isinstance(grids[c][f][a], float)]
-    failures += [f"transistors {f:g} Hz: {value}" for f, value in transistors.items()
+    failures = [f"{c} gain -{g} {f:g} Hz {a} Vpp: {grids[c, g][f][a]}" for c in CORNERS for g in GAINS
+                for f in FREQUENCIES_HZ for a in AMPLITUDES_VPP if not isinstance(grids[c, g][f][a], float)]
+    failures += [f"transistors gain -{g} {f:g} Hz: {value}" for (g, f), value in transistors.items()
                  if not isinstance(value, float)]
     print("\n".join(failures))
     return 1 if failures else 0

@@ -14,10 +14,15 @@ xtail tail pgate vdd vdd sg13_hv_pmos w=60u l=1u ng=10
 xinp foldp inp tail tail sg13_hv_pmos w=120u l=0.5u ng=12
 xinn foldn inn tail tail sg13_hv_pmos w=120u l=0.5u ng=12
 
-* folding sinks: 3.25 units (about 32 uA) fixed, the rest (about 78 uA) from vcmfb, so
-* the fixed part stays under the 60 uA load at every corner
-xsfp foldp ngate vss vss sg13_hv_nmos w=13u l=2u ng=4
-xsfn foldn ngate vss vss sg13_hv_nmos w=13u l=2u ng=4
+* folding sinks: about 32 uA fixed, the rest (about 78 uA) from vcmfb, so the fixed
+* part stays under the 60 uA load at every corner
+* The fixed part is three times longer and wider than a 3.25-unit copy of the l = 2 um
+* diode, for a ninth of its flicker noise, and 6% narrower, because the longer device
+* carries more current at the diode's gate voltage. It does not track the diode over
+* the corners, so the width splits the output common-mode error between ss_cold (low)
+* and ff_hot (high).
+xsfp foldp ngate vss vss sg13_hv_nmos w=36.5u l=6u ng=4
+xsfn foldn ngate vss vss sg13_hv_nmos w=36.5u l=6u ng=4
 xscp foldp vcmfb vss vss sg13_hv_nmos w=32u l=2u ng=8
 xscn foldn vcmfb vss vss sg13_hv_nmos w=32u l=2u ng=8
 
@@ -26,8 +31,10 @@ xncp o1p vbnc foldp vss sg13_hv_nmos w=20u l=0.5u ng=2
 xncn o1n vbnc foldn vss sg13_hv_nmos w=20u l=0.5u ng=2
 
 * cascode loads, 60 uA each, above half the tail
-xlp lp pgate vdd vdd sg13_hv_pmos w=36u l=1u ng=6
-xln ln pgate vdd vdd sg13_hv_pmos w=36u l=1u ng=6
+* Three times longer and wider than 6 units of the l = 1 um diode, for a ninth of the
+* flicker noise, and 17% wider than that to carry the same current.
+xlp lp pgate vdd vdd sg13_hv_pmos w=126.88u l=3u ng=13
+xln ln pgate vdd vdd sg13_hv_pmos w=126.88u l=3u ng=13
 xpcp o1p vbpc lp vdd sg13_hv_pmos w=40u l=0.5u ng=4
 xpcn o1n vbpc ln vdd sg13_hv_pmos w=40u l=0.5u ng=4
 

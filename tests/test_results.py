@@ -152,9 +152,9 @@ def test_missing_values_file_fails(tmp_path):
 GAIN2 = results.Row(name="gain2", figure="func.gain", unit="V/V", min=-2.06, max=-1.94, at={"gain": 2})
 THD2 = results.Row(name="thd_mismatch_gain2", figure="thd.thd_db", unit="dB", max=-74, samples=3,
                    at={"gain": 2})
-VALUES_GAIN2 = """gain2,tt gain=2.0,-1.9987,V/V,schematic
-gain2,ss_cold gain=2.0,-2.0312,V/V,schematic
-gain2,ff_hot gain=2.0,-1.9603,V/V,schematic
+VALUES_GAIN2 = """gain2,tt gain=2,-1.9987,V/V,schematic
+gain2,ss_cold gain=2,-2.0312,V/V,schematic
+gain2,ff_hot gain=2,-1.9603,V/V,schematic
 """
 
 
@@ -162,24 +162,24 @@ def test_row_with_deck_parameters(tmp_path):
     entries = write_values(tmp_path, VALUES + VALUES_GAIN2)
     cells, folders = results.figure_cells(GAIN2, entries, CORNERS)
     assert cells == {"tt": "-1.999", "ss_cold": "-2.031", "ff_hot": "-1.960"}
-    assert folders == ["tt_gain_2.0", "ss_cold_gain_2.0", "ff_hot_gain_2.0"]
+    assert folders == ["tt_gain_2", "ss_cold_gain_2", "ff_hot_gain_2"]
     assert results.limit(GAIN2) == "-2.06 to -1.94, gain = 2"
 
 
 @pytest.mark.parametrize("values", [[-104.2, -103.1, -105.0], [-105.0, -103.1, -104.2]])
 def test_worst_sample_with_deck_parameters(tmp_path, values):
-    text = "".join(f"{THD2.name},tt gain=2.0 sample {k},{value},dB,schematic\n"
+    text = "".join(f"{THD2.name},tt gain=2 sample {k},{value},dB,schematic\n"
                    for k, value in enumerate(values, 1))
     entries = write_values(tmp_path, VALUES + text)
     cells, folders = results.figure_cells(THD2, entries, CORNERS)
     assert cells["tt"] == "-103.1 (worst of 3, sample 2)"
-    assert folders[1] == "tt_gain_2.0_sample_2"
+    assert folders[1] == "tt_gain_2_sample_2"
 
 
 def test_values_at_other_parameters_fail(tmp_path):
-    entries = write_values(tmp_path, VALUES + VALUES_GAIN2.replace("ss_cold gain=2.0", "ss_cold gain=1.0"))
+    entries = write_values(tmp_path, VALUES + VALUES_GAIN2.replace("ss_cold gain=2", "ss_cold gain=1.0"))
     with pytest.raises(results.ResultsError, match="the row sets"):
         results.figure_cells(GAIN2, entries, CORNERS)
     with pytest.raises(results.ResultsError, match="the row sets"):
-        results.figure_cells(GAIN, write_values(tmp_path, VALUES.replace("gain,tt,", 'gain,"tt gain=2.0",')),
+        results.figure_cells(GAIN, write_values(tmp_path, VALUES.replace("gain,tt,", 'gain,"tt gain=2",')),
                              CORNERS)
