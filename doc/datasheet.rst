@@ -476,7 +476,9 @@ The open list (signoff/pending) holds these items:
   corner, with the figures in the results table, and so does the excursion after short
   en pulses (enable_excursion). Eight recorded attempts at the hand-over brought each
   edge under the bound in some attempt but never all four together (design notes,
-  "Wake and power-down hand-over").
+  "Wake and power-down hand-over"). The larger OTA loads and fixed sinks, which the
+  dynamic range at gain -2 needed, about tripled the ota_on edge's excursion (design
+  notes, "Wake excursion at ota_on tripled by the larger sources").
 - The error amplifier's diode loads (cmfb_diode_centroid) are not in common centroid.
   Split into half-width stacks they no longer mirror into the 4 um sink fingers in the
   same ratio at every corner, which put the output common mode 10.4 mV (tt) and 33.5 mV
@@ -485,4 +487,7 @@ The open list (signoff/pending) holds these items:
   twice the error amplifier's current.
 - The power-on detector (por_sequencer) is not in the sequencer, because of its double
   rise on fast supply ramps (Power-down and wake).
-- The switched gain of -2 (gain2) is not built.
+
+Outside that list, which holds rows and parts: rolda_ota grew to 9580 um2 with the
+larger loads and sinks, so the drawn core, 10444 um2, is over the 0.01 mm2 that the
+architecture's budget gives it. Area is reported, not bound (Layout).

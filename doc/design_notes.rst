@@ -490,6 +490,17 @@ Gain of -2
        wide read -107.1 dB.
      - ``signoff sim thd`` at ss_cold, ``step`` at tt, gain 2, ``loop`` at ff_hot,
        gain 1, extracted.
+   * - Gain at -2 off by up to 2 % at the corners
+     - -2.032 at ss_cold and -1.960 at ff_hot, against -1.999 at tt (-1.008 and -0.990
+       at gain -1).
+     - The gain is Rf over the input branch plus the 1 kOhm source. The source is fixed
+       while Rf and the branch follow the rppd corner, and the source is a fifth of the
+       4 kOhm branch but only a ninth of the 9 kOhm one, so gain -2 moves about twice
+       as far as gain -1.
+     - None in the macro: the source is the specification's. The branch is sized so
+       that tt reads -2.00, and the function_gain2 row (within 3 %) holds at every
+       corner; 1 % would need a source that tracks rppd.
+     - ``signoff run signoff/rolda.toml``, func at gain 1 and 2, extracted.
    * - Dynamic range at gain -2
      - 83.7 dB at tt and 83.1 dB at ff_hot at gain -2 (86.8 and 86.2 dB at gain -1),
        against the 84 dB aimed for.
