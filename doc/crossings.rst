@@ -5,7 +5,8 @@ The testbenches are run once at each crossing of the supply, temperature and
 passive ranges below, outside CI, by ``make crossings``. The run is
 ``signoff run crossings/rolda_crossings.toml``, which judges every figure against
 its row. The rows carry the bounds of the rows of the same name in
-signoff/rolda.limits.toml and signoff/rolda.toml, and the verdict with every miss
+signoff/rolda.limits.toml, signoff/rolda_gain2.limits.toml and signoff/rolda.toml,
+and the verdict with every miss
 is in the run's report (build/crossings/report.json).
 The run labels its figures schematic, because the other blocks are simulated
 from their schematics, while rolda_ota and rolda_cmfb are simulated from
@@ -70,166 +71,166 @@ This file is generated from the run's values by crossings/table.py.
      - fs_3v6_hot
    * - function
      - -1.03 to -0.97 V/V
-     - -1.01
-     - -0.9896
-     - -0.9874
-     - -0.9874
+     - -1.009
+     - -0.9898
+     - -0.9875
+     - -0.9876
      - -1.01
      - -0.9985
      - -1
    * - thd
      - -74 at most dB
-     - -104.6
-     - -104.8
-     - -111.7
-     - -110.1
-     - -106
-     - -111.1
-     - -105.5
+     - -104.5
+     - -105.4
+     - -112.1
+     - -110
+     - -106.6
+     - -111.2
+     - -105.8
    * - dynamic_range
      - 82 at least dB
-     - 85.5
-     - 86.17
-     - 88.59
-     - 88.19
-     - 85.87
-     - 88.29
-     - 85.77
+     - 86.26
+     - 86.97
+     - 89.39
+     - 88.99
+     - 86.63
+     - 89.06
+     - 86.56
    * - settling
      - 250 at most ns
-     - 73.81
-     - 49.11
-     - 47.39
-     - 49.22
-     - 71.44
-     - 57.92
-     - 62.06
+     - 74.5
+     - 62.04
+     - 55.16
+     - 56.19
+     - 70.06
+     - 56.04
+     - 58.12
    * - pm_differential
      - 55 at least deg
-     - 77.56
-     - 73.26
-     - 76.82
-     - 76.32
-     - 78.21
-     - 78.95
-     - 76.05
+     - 75.44
+     - 69.93
+     - 73.25
+     - 73.1
+     - 75.77
+     - 75.6
+     - 73.97
    * - pm_common_mode
      - 55 at least deg
-     - 71.44
-     - 64.71
-     - 68.76
-     - 68.59
-     - 71.6
-     - 71.87
-     - 68.75
+     - 70.99
+     - 63.96
+     - 67.82
+     - 67.98
+     - 70.88
+     - 71.07
+     - 68.17
    * - cm_loop_gain_lf
      - reported dB
-     - 75.44
-     - 74.94
-     - 77.03
-     - 75.81
-     - 75
-     - 76.09
-     - 75.28
+     - 77.25
+     - 77.12
+     - 79.24
+     - 77.57
+     - 77.15
+     - 78.3
+     - 77.13
    * - wake
      - 5 at most us
-     - 3.061
-     - 2.204
-     - 1.919
-     - 1.945
-     - 3.028
-     - 2.547
-     - 2.384
+     - 3.659
+     - 2.784
+     - 2.395
+     - 2.455
+     - 3.603
+     - 3.033
+     - 2.962
    * - cascode_filter
      - 0.6 at most us
      - 0.5101
      - 0.3691
-     - 0.3278
-     - 0.3382
+     - 0.3279
+     - 0.3383
      - 0.4973
-     - 0.388
+     - 0.3881
      - 0.4408
    * - wake_excursion
      - 100 at most mV
-     - 548.2
-     - 509
-     - 329.7
-     - 478.2
-     - 522.3
-     - 343.6
-     - 498.7
+     - 866.4
+     - 878.6
+     - 932
+     - 1416
+     - 838.5
+     - 1050
+     - 894.8
    * - wake_saturation
      - 0 at least mV
-     - 43.59
-     - 53.24
-     - 35.61
-     - 22.28
-     - 59.01
-     - 29.45
-     - 50.95
+     - 123.3
+     - 69.92
+     - 85.45
+     - -5.872
+     - 132.4
+     - 69.13
+     - 129.3
    * - enable_excursion
      - 100 at most mV
-     - 527.8
-     - 446.6
-     - 385.2
-     - 502.1
-     - 469.3
-     - 420.4
-     - 471.3
+     - 761.7
+     - 741.9
+     - 868.8
+     - 887.8
+     - 844.2
+     - 773.1
+     - 916.7
    * - enable_settling
      - 5 at most us
-     - 3.053
-     - 2.2
-     - 2.115
-     - 2.153
-     - 3.023
-     - 2.798
-     - 2.377
+     - 3.657
+     - 2.784
+     - 2.388
+     - 2.443
+     - 3.602
+     - 3.024
+     - 2.961
    * - enable_short_high
      - 0.5 at most V
-     - 0.00175
-     - 0.001718
-     - 0.002195
-     - 0.001876
-     - 0.001867
-     - 0.001859
-     - 0.001701
+     - 0.001751
+     - 0.001721
+     - 0.002185
+     - 0.00188
+     - 0.00186
+     - 0.001861
+     - 0.001704
    * - idd_disabled
      - 1 at most uA
-     - 0.002582
-     - 0.004121
-     - 0.002726
-     - 0.002228
-     - 0.005149
-     - 0.002223
-     - 0.003258
+     - 0.002987
+     - 0.005057
+     - 0.003434
+     - 0.002596
+     - 0.006349
+     - 0.002597
+     - 0.004126
    * - idd_enabled
      - 1 at most (reported) mA
-     - 0.8051
-     - 0.8127
-     - 0.8329
-     - 0.8068
-     - 0.827
-     - 0.8108
-     - 0.823
+     - 0.8082
+     - 0.8122
+     - 0.8288
+     - 0.8074
+     - 0.8266
+     - 0.808
+     - 0.8253
    * - powerup_common_mode
      - 20 at most mV
-     - 0.077
-     - 0.127
-     - 7.718
-     - 4.808
-     - 2.353
-     - 4.971
-     - 1.392
+     - 11.33
+     - 15.45
+     - 14.02
+     - 12.35
+     - 14.88
+     - 8.631
+     - 3.264
    * - offset
      - reported mV, sigma of 10 samples
-     - 3.202
-     - 3.261
-     - 3.272
-     - 3.196
-     - 3.289
-     - 3.254
-     - 3.224
+     - 3.058
+     - 3.049
+     - 3.012
+     - 3.009
+     - 3.074
+     - 3.011
+     - 3.063
    * - por_headroom
      - 0 at least V
      - 0.09802
@@ -257,3 +258,84 @@ This file is generated from the run's values by crossings/table.py.
      - 3.6
      - 3
      - 3.6
+   * - function_gain2
+     - -2.06 to -1.94 V/V
+     - -2.04
+     - -1.96
+     - -1.95
+     - -1.951
+     - -2.04
+     - -1.994
+     - -2.003
+   * - thd_gain2
+     - -74 at most dB
+     - -99.85
+     - -102.7
+     - -109.1
+     - -103.9
+     - -102.8
+     - -107.3
+     - -102.3
+   * - dynamic_range_gain2
+     - 82 at least dB
+     - 83.2
+     - 84
+     - 86.5
+     - 86.06
+     - 83.61
+     - 86.12
+     - 83.53
+   * - settling_gain2
+     - 250 at most ns
+     - 121.5
+     - 84.69
+     - 73.29
+     - 77.36
+     - 116.2
+     - 88.83
+     - 103.5
+   * - pm_differential_gain2
+     - 55 at least deg
+     - 86.05
+     - 80.9
+     - 83.89
+     - 83.78
+     - 86.38
+     - 86.25
+     - 84.53
+   * - pm_common_mode_gain2
+     - 55 at least deg
+     - 71.17
+     - 64.22
+     - 67.99
+     - 68.18
+     - 71.03
+     - 71.22
+     - 68.37
+   * - wake_gain2
+     - 5 at most us
+     - 3.661
+     - 2.785
+     - 2.396
+     - 2.455
+     - 3.605
+     - 3.034
+     - 2.964
+   * - gain_change_settling
+     - 1 at most us
+     - 0.1243
+     - 0.09292
+     - 0.08125
+     - 0.08764
+     - 0.1183
+     - 0.09744
+     - 0.1079
+   * - gain_change_excursion
+     - 100 at most mV
+     - 12.68
+     - 13.17
+     - 20.18
+     - 19.37
+     - 16.43
+     - 12.06
+     - 18.73
