@@ -268,8 +268,10 @@ en pulses (wake_excursion and enable_excursion rows, open). The wake and enable
 testbenches give the excursion of each edge. At bias_on o1 rises from vss to its
 operating voltage in about 100 ns while the outputs are undriven, and the charge goes
 through the Miller capacitors. At ota_on the vcmfb line charges from the error
-amplifier's diode while the tail and loads are already on, so the output common mode
-dips and then overshoots. At power-down o1 falls to vss in about 10 ns, again through
+amplifier's diode while the tail and loads are already on, and the loads and fixed
+sinks draw their gate charge from the bias lines, so the output common mode dips and
+then overshoots; this edge moves the outputs most, 861 to 1072 mV over the three
+corners (results table). At power-down o1 falls to vss in about 10 ns, again through
 the Miller capacitors. The design notes give the attempts at a cleaner hand-over and
 what each edge reached.
 
@@ -426,7 +428,7 @@ Untrimmed offset
 
 The macro has no trim. The offset row of the results table gives the sigma of the
 input-referred offset over 10 fixed-seed mismatch samples at tt (offset testbench,
-extracted core). The closed-loop gain is -1, so the output offset equals the
+extracted core). The testbench runs at gain -1, where the output offset equals the
 input-referred one. The offset is reported and not bound.
 
 Disabled current
@@ -449,22 +451,22 @@ rshunt's, which carries about 3.3 pA from every node held at vdd.
      - Without rshunt (nA)
    * - extracted core
      - tt
-     - 2.48
-     - 0.17
+     - 3.05
+     - 0.34
    * - extracted core
      - ff_hot
-     - 5.15
-     - 2.64
+     - 6.38
+     - 3.43
    * - schematic
      - tt
-     - 1.20
-     - 0.17
+     - 1.65
+     - 0.46
    * - schematic
      - ff_hot
-     - 4.38
-     - 3.26
+     - 5.38
+     - 4.08
 
-The limit is 1 uA at ff_hot, about 190 times the largest figure. The power-on detector,
+The limit is 1 uA at ff_hot, about 160 times the largest figure. The power-on detector,
 not yet in the macro, would add 17 to 63 nA.
 
 Open items

@@ -301,11 +301,21 @@ from the whole sign-off run, at every corner, with the core extracted.
      - Gain of -2 at ff_hot: the OTA's flicker noise limits the dynamic range near
        83 dB, and larger vcmfb sinks would cut the common-mode margin to 51 degrees.
      - serious
-     - Not built (open item gain2).
-     - None yet.
+     - The cascode loads are 126.88 um by 3 um (13 fingers) and the fixed sinks 36.5 um
+       by 6 um (4 fingers), nine times their former gate area at the same overdrive;
+       the vcmfb sinks are unchanged (design notes, "Dynamic range at gain -2").
+     - ``noise`` (rows ``dynamic_range`` and ``dynamic_range_gain2``): 87.6, 88.6 and
+       87.0 dB at gain -1, 84.6, 85.6 and 84.0 dB at gain -2 at tt, ss_cold and
+       ff_hot; ``loop`` (rows ``pm_common_mode`` and ``pm_common_mode_gain2``): 69.6,
+       74.2 and 64.0 degrees at gain -1, 69.8, 74.3 and 64.2 degrees at gain -2.
    * - 25
      - Gain of -2 at ff_hot: three transmission gates add 0.5 to 0.7 pF at each summing
        node and take the differential margin to about 59 degrees with Cf at 0.25 pF.
      - minor
-     - Not built (open item gain2).
-     - None yet.
+     - Cf is 0.45 pF, sized for the switches' capacitance at the summing node and
+       held at about three quarters of the full cancellation for settling; each switch
+       unit is 15 um NMOS and 30 um PMOS (design notes, "Differential margin lost to
+       the gain switches" and "Settling at gain -2 set by Rf Cf").
+     - ``loop`` (rows ``pm_differential`` and ``pm_differential_gain2``): 74.5, 79.3
+       and 70.2 degrees at gain -1, 85.2, 89.7 and 81.2 degrees at gain -2 at tt,
+       ss_cold and ff_hot; ``step`` (row ``settling_gain2``): 95.9, 106.7 and 84.1 ns.

@@ -59,39 +59,54 @@ corner named, and the datasheet's results table (doc/results.rst) is generated f
 them. Figures marked model come from the Verilog-A model in the model testbench of the
 same run, and the power-on detector, not yet part of the macro, is simulated alone from
 its schematic. `make` reruns every testbench at tt, and `signoff sim signoff/rolda.toml
-BENCH --corner CORNER` one of them. Rows marked open miss their limit and are listed in
+BENCH --corner CORNER` one of them. Rows marked gain -2 are run with gain2 high and
+the input halved, and the gain change rows toggle gain2 while enabled. Rows marked open miss their limit and are listed in
 `signoff/pending`, so `make` exits non-zero while they stay open.
 
 | row | limit | view | tt | ss_cold | ff_hot | testbench |
 |---|---|---|---|---|---|---|
-| differential gain (V/V) | -1.03 to -0.97 | extracted | -0.9994 | -1.0077 | -0.9896 | func |
-| THD at 3.0 Vpp, 50 kHz (dB) | -74 at most | extracted | -108.4 | -110.9 | -105.3 | thd |
-| THD, 10 mismatch samples at tt, worst (dB) | -74 at most | extracted | -107.3 | | | thd |
-| dynamic range, 10 Hz to 1 MHz (dB) | 82 at least | extracted | 86.8 | 87.9 | 86.2 | noise |
-| settling of a 1.5 V step to 0.5 mV (ns) | 250 at most | extracted | 60.2 | 69.3 | 48.4 | step |
-| differential phase margin (deg) | 55 at least | extracted | 77.3 | 81.9 | 73.3 | loop |
-| common-mode phase margin (deg) | 55 at least | extracted | 70.3 | 74.7 | 64.8 | loop |
-| common-mode loop gain at 1 Hz (dB) | reported | extracted | 76.4 | 75.6 | 75.1 | loop |
-| wake to 0.5 mV (us) | 5 at most | extracted | 2.45 | 3.09 | 2.16 | wake |
-| cascode filter time constant (us) | 0.6 at most | extracted | 0.415 | 0.459 | 0.369 | wake |
-| least saturation margin of the OTA sources after ota_on (mV) | 0 at least | extracted | 48 | 24 | 48 | wake |
-| output excursion on wake (mV), open | 100 at most | extracted | 404 | 324 | 545 | wake |
-| output excursion after short en pulses (mV), open | 100 at most | extracted | 413 | 436 | 491 | enable |
-| settling after short en pulses to 0.5 mV (us) | 5 at most | extracted | 2.44 | 3.14 | 2.15 | enable |
-| output common mode after a 10 us supply ramp, error (mV) | 20 at most | extracted | 2.5 | 5.6 | 2.0 | powerup |
+| differential gain (V/V) | -1.03 to -0.97 | extracted | -0.9994 | -1.0076 | -0.9898 | func |
+| THD at 3.0 Vpp, 50 kHz (dB) | -74 at most | extracted | -108.7 | -110.6 | -106.0 | thd |
+| THD, 10 mismatch samples at tt, worst (dB) | -74 at most | extracted | -107.5 | | | thd |
+| dynamic range, 10 Hz to 1 MHz (dB) | 82 at least | extracted | 87.6 | 88.6 | 87.0 | noise |
+| settling of a 1.5 V step to 0.5 mV (ns) | 250 at most | extracted | 53.3 | 70.6 | 60.9 | step |
+| differential phase margin (deg) | 55 at least | extracted | 74.5 | 79.3 | 70.2 | loop |
+| common-mode phase margin (deg) | 55 at least | extracted | 69.6 | 74.2 | 64.0 | loop |
+| common-mode loop gain at 1 Hz (dB) | reported | extracted | 78.4 | 77.4 | 77.2 | loop |
+| wake to 0.5 mV (us) | 5 at most | extracted | 2.99 | 3.59 | 2.73 | wake |
+| cascode filter time constant (us) | 0.6 at most | extracted | 0.415 | 0.459 | 0.370 | wake |
+| least saturation margin of the OTA sources after ota_on (mV) | 0 at least | extracted | 108 | 61 | 105 | wake |
+| output excursion on wake (mV), open | 100 at most | extracted | 987 | 1072 | 861 | wake |
+| output excursion after short en pulses (mV), open | 100 at most | extracted | 918 | 785 | 898 | enable |
+| settling after short en pulses to 0.5 mV (us) | 5 at most | extracted | 2.98 | 3.61 | 2.73 | enable |
+| output common mode after a 10 us supply ramp, error (mV) | 20 at most | extracted | 4.1 | 14.5 | 12.7 | powerup |
 | ota_on at the end of the supply ramp run (V) | 2.7 at least | extracted | 3.3 | 3.0 | 3.6 | powerup |
 | enabled supply current (mA) | 1.0 at most (tt) | extracted | 0.817 | | | supply |
-| disabled supply current (uA) | 1 at most | extracted | 0.0025 | 0.0022 | 0.0052 | supply |
-| input offset, sigma of 10 samples (mV) | reported | extracted | 3.24 | | | offset |
-| model THD against transistor THD, 3.0 Vpp, 50 kHz (dB) | 3 at most | model, extracted | 0.68 | 0.51 | 0.47 | model |
-| model THD, 3.0 Vpp, 50 kHz (dB) | | model | -109.1 | -111.4 | -105.8 | model |
+| disabled supply current (uA) | 1 at most | extracted | 0.0030 | 0.0026 | 0.0064 | supply |
+| input offset, sigma of 10 samples (mV) | reported | extracted | 3.04 | | | offset |
+| gain -2: differential gain (V/V) | -2.06 to -1.94 | extracted | -1.9986 | -2.0316 | -1.9601 | func |
+| gain -2: THD at 3.0 Vpp, 50 kHz (dB) | -74 at most | extracted | -105.3 | -105.8 | -103.0 | thd |
+| gain -2: THD, 10 mismatch samples at tt, worst (dB) | -74 at most | extracted | -104.2 | | | thd |
+| gain -2: dynamic range, 10 Hz to 1 MHz (dB) | 82 at least | extracted | 84.6 | 85.6 | 84.0 | noise |
+| gain -2: settling of a 1.5 V step to 0.5 mV (ns) | 250 at most | extracted | 95.9 | 106.7 | 84.1 | step |
+| gain -2: differential phase margin (deg) | 55 at least | extracted | 85.2 | 89.7 | 81.2 | loop |
+| gain -2: common-mode phase margin (deg) | 55 at least | extracted | 69.8 | 74.3 | 64.2 | loop |
+| gain -2: wake to 0.5 mV (us) | 5 at most | extracted | 2.99 | 3.59 | 2.73 | wake |
+| gain change, settling to 0.5 mV (us) | 1 at most | extracted | 0.102 | 0.114 | 0.092 | gainchange |
+| gain change, excursion (mV) | 100 at most | extracted | 15.6 | 15.8 | 17.9 | gainchange |
+| model THD against transistor THD, 3.0 Vpp, 50 kHz (dB) | 3 at most | model, extracted | 0.06 | 0.25 | 0.35 | model |
+| model THD, 3.0 Vpp, 50 kHz (dB) | | model | -108.8 | -110.9 | -106.3 | model |
+| model THD against transistor THD at gain -2 (dB) | 3 at most | model, extracted | 0.01 | 0.03 | 0.24 | model |
+| model THD against transistor THD at 5.0 Vpp, overrange (dB) | 3 at most | model, extracted | 0.16 | 2.53 | 1.05 | model |
+| model settling against the transistors' (%) | 15 at most | model, extracted | 8.6 | 3.8 | 1.2 | model |
+| model differential margin against the transistors' (deg) | 5 at most | model, extracted | 0.81 | 0.76 | 0.86 | model |
 | power-on detector, rising trip below 3.0 V less hysteresis (V) | 0 at least | schematic | 0.323 | 0.299 | 0.365 | por_block |
 | power-on detector current (uA) | 0.2 at most | schematic | 0.038 | 0.017 | 0.063 | por_block |
 
 The disabled current is taken with the simulator's rshunt (1e12 Ohm from every node to
 ground, set in the configuration to help convergence). `make leakage` runs the supply
-testbench in both views again without it: the extracted core then reads 0.17 nA at tt
-and 2.64 nA at ff_hot, so most of the tt figure is rshunt's (datasheet, "Disabled
+testbench in both views again without it: the extracted core then reads 0.34 nA at tt
+and 3.43 nA at ff_hot, so most of the tt figure is rshunt's (datasheet, "Disabled
 current").
 
 The model rows come from the model testbench, which characterises the extracted core in
@@ -108,10 +123,12 @@ margin of the loop that each one closes.
 
 | cell | size (um) | area (um2) | layout |
 |---|---|---|---|
-| rolda_ota | 75.80 x 98.59 | 7473 | [doc/rolda_ota_layout.png](doc/rolda_ota_layout.png) |
+| rolda_ota | 75.80 x 126.39 | 9580 | [doc/rolda_ota_layout.png](doc/rolda_ota_layout.png) |
 | rolda_cmfb | 24.92 x 34.67 | 864 | [doc/rolda_cmfb_layout.png](doc/rolda_cmfb_layout.png) |
 
-The core is 8337 um2. The input pair, the folding sinks and the error pair are in
+The core is 10444 um2, over the 0.01 mm2 that the architecture's budget gives it since
+the loads and fixed sinks grew for the dynamic range at gain -2 (area is reported, not
+bound). The input pair, the folding sinks and the error pair are in
 common centroid with dummies at both ends. The error amplifier's diode loads are one
 sink unit a side between dummies, because halving them broke their ratio to the sinks
 (see the design notes). `layout/rules.py` checks LU.b, that every well and substrate
