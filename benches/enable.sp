@@ -12,7 +12,6 @@ vocm vocm 0 {vcm}
 vg2 g2x 0 {(gain-1)*vdd}
 rg2 g2x gain2 1k
 
-
 * awake by 6 us; en held low for 2, 30 and 80 ns at 6, 12 and 18 us (plus 5 ns edges);
 * off at 24 us, high for 0.2 us at 26 us (shorter than t1), high again at 30 us
 ven enx 0 pwl(0 0 0.5u 0 0.505u {vdd}

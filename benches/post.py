@@ -12,6 +12,9 @@ from measure import loop, noise, rawfile, settle, spectrum, worst  # noqa: E402
 SIGNAL_HZ = 50e3
 FULL_SCALE_RMS = 3.0 / (2 * math.sqrt(2))
 BAND_V = 0.5e-3
+# the step testbench's output step, +0.75 to -0.75 V differential, and its input edge
+STEP_V = 1.5
+STEP_EDGE_S = 8e-6
 
 
 def run_dir():
@@ -119,11 +122,8 @@ def step():
     data = plot("step.raw")
     t = data[data.scale]
     y = data["v(outp)"] - data["v(outn)"]
-    before = y[np.searchsorted(t, 7.9e-6)]
-    size = settle.final_value(t, y) - before
-    if abs(size + 1.5) > 0.15:
-        raise SystemExit(f"output step is {size:.3f} V, not -1.5 V")
-    report(settle_ns=settle.settling_time(t, y, 8e-6, BAND_V) * 1e9, step_v=size)
+    settling, size = settle.step_settling_time(t, y, STEP_EDGE_S, -STEP_V, BAND_V)
+    report(settle_ns=settling * 1e9, step_v=size)
 
 
 def loop_figures():

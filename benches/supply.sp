@@ -12,7 +12,6 @@ vocm vocm 0 {vcm}
 vg2 g2x 0 {(gain-1)*vdd}
 rg2 g2x gain2 1k
 
-
 * on from 0.5 us to 10 us, then off to 20 us
 ven enx 0 pwl(0 0 0.5u 0 0.505u {vdd} 10u {vdd} 10.005u 0)
 ren enx en 1k

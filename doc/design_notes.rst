@@ -521,8 +521,14 @@ Gain of -2
      - The 6 um sinks and 3 um loads no longer track their 2 um and 1 um diodes over
        the corners (sinks about -2.9 % at ss_cold and +1.8 % at ff_hot).
      - Widths matched at tt, then the sink width set to split the error between
-       ss_cold and ff_hot. The powerup_common_mode row reads the result.
-     - ``signoff sim powerup`` at every corner, extracted.
+       ss_cold and ff_hot. The powerup_common_mode row reads the result (4.1, 14.5
+       and 12.7 mV). Feeding the fixed sinks from a diode of their own 6 um length, 10
+       uA from vbp1, gave 23.7, 14.6 and 27.4 mV at 32.5 uA and 13.9, 24.9 and 8.1 mV
+       at 29.6 uA: the sinks' drift had been offsetting that of the 3 um loads, which
+       share pgate with the 1 um tail. Tracking both needs a load gate line apart from
+       the tail's, a new rolda_ota pin, and was not built.
+     - ``signoff sim powerup`` at every corner, extracted; the 6 um diode on the
+       schematic of rolda_bias.
    * - Wake excursion at ota_on tripled by the larger sources
      - The ota_on edge moved the outputs 987, 1071 and 860 mV at tt, ss_cold and
        ff_hot, against 404, 295 and 545 mV before. At the crossing ss, 3.0 V, -40 C
@@ -538,3 +544,10 @@ Gain of -2
        (wake_excursion), and the gate-line charge belongs to its revision.
      - ``signoff sim wake`` at every corner, extracted; the capacitors on the
        schematic.
+   * - Select buffer's first inverter half the second's
+     - g2b, which drives as many switch gates as g2 (about 0.3 pF), came from a
+       1 um inverter and g2 from a 2 um one.
+     - The first inverter was sized as if it drove only the second.
+     - Both inverters 2 um NMOS and 4 um PMOS, so that the two switch-gate lines
+       have the same edges.
+     - ``signoff run``, gainchange and the gain -2 rows at every corner, extracted.

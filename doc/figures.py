@@ -32,8 +32,6 @@ COLORS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 NOISE_BAND_HZ = (10, 1e6)
 # run folders of the rows with gain2 high
 GAIN2_SUFFIX = "_gain_2"
-# input edge of the step testbench, which post.py also assumes
-STEP_EDGE_S = 8e-6
 STEP_SHOWN_NS = (-20, 200)
 SETTLE_SHOWN_MV = 2.5
 WAKE_SHOWN_US = (0.5, 6.0)
@@ -190,7 +188,7 @@ def step_data(run):
         data = load(folder, "step.raw")
         t = data[data.scale]
         y = data["v(outp)"] - data["v(outn)"]
-        time_ns = (t - STEP_EDGE_S) * 1e9
+        time_ns = (t - post.STEP_EDGE_S) * 1e9
         shown = (time_ns >= STEP_SHOWN_NS[0]) & (time_ns <= STEP_SHOWN_NS[1])
         require(np.count_nonzero(shown) > 1, f"{folder}: no samples around the step edge")
         curves.append((folder, time_ns[shown], y[shown], settle.final_value(t, y), figures))

@@ -34,6 +34,17 @@ def settling_time(t, y, t_edge, band, final=None):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - t_edge)
 
 
+def step_settling_time(t, y, t_edge, step, band):
+    """Settling time of a step of the given signed size at t_edge into +-band of final, and
+    the step's measured size, from the last sample before the edge to the final value. A
+    step more than 10 % from the given size fails."""
+    t, y = _record(t, y, t_edge)
+    before = y[max(np.searchsorted(t, t_edge) - 1, 0)]
+    size = final_value(t, y) - before
+    if abs(size - step) > 0.1 * abs(step):
+        raise ValueError(f"the step is {size:.3f} V, not {step:.3f} V")
+    return settling_time(t, y, t_edge, band), size
+
 def time_constant(t, y, t_start, final=None):
     """Time from t_start until y has covered 1 - 1/e of its way to final."""
     t, y = _record(t, y, t_start)

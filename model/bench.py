@@ -482,11 +482,7 @@ def characterise(folder, vdd, vcm, block):
 
 def settling_ns(t, y):
     """Settling of the step deck's output into 0.5 mV, as the step testbench measures it."""
-    before = y[np.searchsorted(t, STEP_EDGE_S) - 1]
-    size = settle.final_value(t, y) - before
-    if abs(size + STEP_V) > 0.1 * STEP_V:
-        raise SystemExit(f"output step is {size:.3f} V, not {-STEP_V} V")
-    return settle.settling_time(t, y, STEP_EDGE_S, BAND_V) * 1e9
+    return settle.step_settling_time(t, y, STEP_EDGE_S, -STEP_V, BAND_V)[0] * 1e9
 
 
 def phase_margin(data):

@@ -1,10 +1,11 @@
 .subckt rolda_gain inp inn sump sumn outp outn gain2 vdd vss
 
-* select buffer, no static current
-xbn1 g2b gain2 vss vss sg13_hv_nmos w=1u l=0.45u
-xbp1 g2b gain2 vdd vdd sg13_hv_pmos w=2u l=0.4u
-xbn2 g2 g2b vss vss sg13_hv_nmos w=2u l=0.45u
-xbp2 g2 g2b vdd vdd sg13_hv_pmos w=4u l=0.4u
+* select buffer, no static current. g2 and g2b each drive about 0.3 pF of switch
+* gates, so both inverters are the same size and give edges of a few ns
+xbn1 g2b gain2 vss vss sg13_hv_nmos w=2u l=0.45u ; a few ns into 0.3 pF
+xbp1 g2b gain2 vdd vdd sg13_hv_pmos w=4u l=0.4u ; twice the nmos, for even edges
+xbn2 g2 g2b vss vss sg13_hv_nmos w=2u l=0.45u ; as xbn1
+xbp2 g2 g2b vdd vdd sg13_hv_pmos w=4u l=0.4u ; as xbp1
 
 * rin 9 kOhm for gain -1, with the 1 kOhm source it matches rf, heads cancel
 xr1p inp in1p vss rppd w=2u l=69.2u b=0

@@ -86,7 +86,7 @@ def test_settling_of_an_exponential_step():
 @pytest.mark.parametrize("size", [bench.STEP_V, -bench.STEP_V / 2, -2 * bench.STEP_V])
 def test_settling_of_the_wrong_step_fails(size):
     t, y = step_record(8e-9, size)
-    with pytest.raises(SystemExit):
+    with pytest.raises(ValueError):
         bench.settling_ns(t, y)
 
 

@@ -60,3 +60,18 @@ def test_time_constant_never_reached_fails():
     t, y = step_response()
     with pytest.raises(ValueError, match="never covers"):
         settle.time_constant(t, y, EDGE, final=0.3 + 3 * STEP)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_step_settling_time_gives_time_and_size(rising):
+    band = STEP * 1e-3
+    step = STEP if rising else -STEP
+    time, size = settle.step_settling_time(*step_response(rising), EDGE, step, band)
+    assert time == pytest.approx(TAU * np.log(1e3), rel=1e-2)
+    assert size == pytest.approx(step, rel=1e-6)
+
+
+@pytest.mark.parametrize("step", [-STEP, STEP * 0.85, STEP * 1.15])
+def test_step_settling_time_of_the_wrong_step_fails(step):
+    with pytest.raises(ValueError):
+        settle.step_settling_time(*step_response(True), EDGE, step, STEP * 1e-3)
