@@ -242,7 +242,9 @@ corner.
        replica is switched off and the output short opens, all in one step.
 
 The outputs must settle within 5 us of the en edge (wake row). The wake testbench
-reports t1 and t2 at each corner beside its figures.
+reports t1 and t2 at each corner beside its figures. The release order and the o1 hold
+rest on matched devices, so the wake also runs over 10 fixed-seed mismatch samples at
+tt, each with its own input offset (wake_mismatch and wake_saturation_mismatch rows).
 
 Power-down is immediate. Any low level on en that the Schmitt input registers sets the
 off latch, and all three controls fall together. The bias is cut (ibias keeps flowing
@@ -282,10 +284,9 @@ gain2 selects the input branch of each side through transmission gates at the su
 node, where the gate drive is constant and only the branch current flows. The feedback
 branch has a gate of the same kind that is always on, one unit like the 9 kOhm branch,
 and the 4 kOhm branch has two units in parallel, so the on-resistance scales with each
-branch and cancels in both gain ratios. A unit is about 170 Ohm at tt. The branch that
-is off floats at its input pin's voltage and carries no current. The select buffer
-draws no static current, so gain2 must be driven to a rail in every state, power-down
-included.
+branch and cancels in both gain ratios. The branch that is off floats at its input
+pin's voltage and carries no current. The select buffer draws no static current, so
+gain2 must be driven to a rail in every state, power-down included.
 
 The gain at -2 depends on the 1 kOhm source, which is fixed, against the rppd
 resistors, which follow the corner, so it moves by about -2 % at ff_hot and +1.5 % at
@@ -297,7 +298,10 @@ A change of gain2 while enabled moves the outputs to the new final value. The ga
 change testbench holds the inputs at +-0.75 V differential (full scale at gain -2) and
 toggles gain2 in both directions. It reports the settling of both outputs to 0.5 mV
 and their excursion beyond the start and final values (gain_change_settling and
-gain_change_excursion rows, bounded by the project at 1 us and 100 mV).
+gain_change_excursion rows, bounded by the project at 1 us and 100 mV). The same
+testbench runs over 10 fixed-seed mismatch samples at tt, because the hand-over
+between the branches rests on matched switches (the two rows with the suffix
+_mismatch).
 
 Verilog-A model
 ---------------

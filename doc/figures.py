@@ -374,9 +374,9 @@ def draw_wake(pyplot, columns, heading, run, out):
         if when is not None:
             outputs.plot(when * 1e6, level, "o", color="tab:red", markersize=5)
             outputs.annotate(f"{size * 1e3:.0f} mV\n{column['net']}, {when * 1e6:.2f} us",
-                             (when * 1e6, level), xytext=(6, -4 if level < column["common"] else 4),
+                             (when * 1e6, level), xytext=(8, 0),
                              textcoords="offset points", fontsize=7, color="tab:red",
-                             va="top" if level < column["common"] else "bottom")
+                             va="bottom" if level < column["common"] else "top")
 
         right = max(WAKE_SHOWN_US[1], (when or 0) * 1e6 + 0.5)
         outputs.set_xlim(WAKE_SHOWN_US[0], min(right, t_us[-1]))
@@ -394,7 +394,7 @@ def draw_wake(pyplot, columns, heading, run, out):
 
     axes[0, 0].set_ylabel("outputs (V)")
     axes[1, 0].set_ylabel("cascode gates of that copy (V)")
-    axes[0, -1].legend(fontsize=7, loc="upper right")
+    axes[0, 0].legend(fontsize=7, loc="upper left")
     axes[1, -1].legend(fontsize=7, loc="center right")
     figure.suptitle(f"{heading}\nthe copy with the largest excursion at each corner, "
                     "red dot at the largest excursion", fontsize=10)

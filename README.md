@@ -76,6 +76,8 @@ the input halved, and the gain change rows toggle gain2 while enabled. Rows mark
 | wake to 0.5 mV (us) | 5 at most | extracted | 2.99 | 3.59 | 2.73 | wake |
 | cascode filter time constant (us) | 0.6 at most | extracted | 0.415 | 0.459 | 0.370 | wake |
 | least saturation margin of the OTA sources after ota_on (mV) | 0 at least | extracted | 108 | 61 | 105 | wake |
+| wake to 0.5 mV, 10 mismatch samples at tt, worst (us) | 5 at most | extracted | 3.03 | | | wake |
+| least saturation margin after ota_on, 10 mismatch samples at tt, worst (mV) | 0 at least | extracted | 92.5 | | | wake |
 | output excursion on wake (mV), open | 100 at most | extracted | 987 | 1072 | 861 | wake |
 | output excursion after short en pulses (mV), open | 100 at most | extracted | 918 | 785 | 898 | enable |
 | settling after short en pulses to 0.5 mV (us) | 5 at most | extracted | 2.98 | 3.61 | 2.73 | enable |
@@ -92,8 +94,10 @@ the input halved, and the gain change rows toggle gain2 while enabled. Rows mark
 | gain -2: differential phase margin (deg) | 55 at least | extracted | 85.2 | 89.7 | 81.2 | loop |
 | gain -2: common-mode phase margin (deg) | 55 at least | extracted | 69.8 | 74.3 | 64.2 | loop |
 | gain -2: wake to 0.5 mV (us) | 5 at most | extracted | 2.99 | 3.59 | 2.73 | wake |
-| gain change, settling to 0.5 mV (us) | 1 at most | extracted | 0.102 | 0.114 | 0.092 | gainchange |
-| gain change, excursion (mV) | 100 at most | extracted | 15.6 | 15.8 | 17.9 | gainchange |
+| gain change, settling to 0.5 mV (us) | 1 at most | extracted | 0.102 | 0.114 | 0.091 | gainchange |
+| gain change, excursion (mV) | 100 at most | extracted | 16.2 | 15.2 | 18.4 | gainchange |
+| gain change settling, 10 mismatch samples at tt, worst (us) | 1 at most | extracted | 0.110 | | | gainchange |
+| gain change excursion, 10 mismatch samples at tt, worst (mV) | 100 at most | extracted | 17.1 | | | gainchange |
 | model THD against transistor THD, 3.0 Vpp, 50 kHz (dB) | 3 at most | model, extracted | 0.06 | 0.25 | 0.35 | model |
 | model THD, 3.0 Vpp, 50 kHz (dB) | | model | -108.8 | -110.9 | -106.3 | model |
 | model THD against transistor THD at gain -2 (dB) | 3 at most | model, extracted | 0.01 | 0.03 | 0.24 | model |
