@@ -98,9 +98,9 @@ This file is generated from the run's values by crossings/table.py.
      - 86.56
    * - settling
      - 250 at most ns
-     - 74.5
-     - 62.04
-     - 55.16
+     - 74.49
+     - 62.03
+     - 55.17
      - 56.19
      - 70.06
      - 56.04
@@ -152,19 +152,19 @@ This file is generated from the run's values by crossings/table.py.
      - 0.4408
    * - wake_excursion
      - 100 at most mV
-     - 866.4
+     - 866.3
      - 878.6
-     - 932
-     - 1416
+     - 931.7
+     - 1417
      - 838.5
      - 1050
      - 894.8
    * - wake_saturation
      - 0 at least mV
      - 123.3
-     - 69.92
-     - 85.45
-     - -5.872
+     - 69.88
+     - 85.47
+     - -5.952
      - 132.4
      - 69.13
      - 129.3
@@ -172,11 +172,11 @@ This file is generated from the run's values by crossings/table.py.
      - 100 at most mV
      - 761.7
      - 741.9
-     - 868.8
-     - 887.8
+     - 868.7
+     - 887.7
      - 844.2
      - 773.1
-     - 916.7
+     - 916.6
    * - enable_settling
      - 5 at most us
      - 3.657
@@ -188,22 +188,22 @@ This file is generated from the run's values by crossings/table.py.
      - 2.961
    * - enable_short_high
      - 0.5 at most V
-     - 0.001751
-     - 0.001721
-     - 0.002185
+     - 0.001754
+     - 0.001722
+     - 0.002186
      - 0.00188
      - 0.00186
-     - 0.001861
+     - 0.00186
      - 0.001704
    * - idd_disabled
      - 1 at most uA
-     - 0.002987
-     - 0.005057
+     - 0.002988
+     - 0.005078
      - 0.003434
      - 0.002596
-     - 0.006349
+     - 0.006376
      - 0.002597
-     - 0.004126
+     - 0.004138
    * - idd_enabled
      - 1 at most (reported) mA
      - 0.8082
@@ -288,7 +288,7 @@ This file is generated from the run's values by crossings/table.py.
    * - settling_gain2
      - 250 at most ns
      - 121.5
-     - 84.69
+     - 84.7
      - 73.29
      - 77.36
      - 116.2
@@ -323,19 +323,19 @@ This file is generated from the run's values by crossings/table.py.
      - 2.964
    * - gain_change_settling
      - 1 at most us
-     - 0.1243
-     - 0.09292
-     - 0.08125
-     - 0.08764
-     - 0.1183
-     - 0.09744
-     - 0.1079
+     - 0.1234
+     - 0.09217
+     - 0.08061
+     - 0.08672
+     - 0.1176
+     - 0.09668
+     - 0.1072
    * - gain_change_excursion
      - 100 at most mV
-     - 12.68
-     - 13.17
-     - 20.18
-     - 19.37
-     - 16.43
-     - 12.06
-     - 18.73
+     - 12.72
+     - 12.78
+     - 20.79
+     - 17.84
+     - 16.86
+     - 12.26
+     - 19.91

@@ -532,8 +532,8 @@ Gain of -2
    * - Wake excursion at ota_on tripled by the larger sources
      - The ota_on edge moved the outputs 987, 1071 and 860 mV at tt, ss_cold and
        ff_hot, against 404, 295 and 545 mV before. At the crossing ss, 3.0 V, -40 C
-       with bcs passives the edge moves them 1416 mV, and the summing nodes rise
-       with them until the tail source leaves saturation by 5.9 mV for 22 ns
+       with bcs passives the edge moves them 1417 mV, and the summing nodes rise
+       with them until the tail source leaves saturation by 6.0 mV for 23 ns
        (wake_saturation, make crossings).
      - The new loads carry about ten times the gate charge (0.82 pC a side at ss_cold).
        At ota_on it comes out of the 4 pF on vbp1, which rises 0.26 V for about 0.3 us,
