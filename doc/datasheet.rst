@@ -125,7 +125,9 @@ at tt where matching matters.
      - 0 V or vdd through 1 kOhm, 5 ns edges
    * - input level
      - scaled by 1/gain, so the outputs are the same at both gains (3.0 Vpp full scale,
-       a 1.5 V output step, outputs held at 0 and +-1.5 V differential in wake)
+       outputs held at 0 and +-1.5 V differential in wake, and for settling an output
+       step from +0.75 to -0.75 V differential; a step from zero to full scale settles
+       more slowly at tt, and no testbench runs it)
    * - load
      - 2 pF cap_cmim (36.5 um by 36.5 um) from each output to ground
 
@@ -167,8 +169,9 @@ rolda_ota and rolda_cmfb were extracted by Magic with their wiring capacitance, 
 every other block was simulated from its schematic with estimated wire loads. The
 sign-off tool labels every figure as schematic, so the view is taken from the cells
 that each testbench simulated. A mismatch row gives its worst sample or its statistic
-at tt. A row that reads not measured has no figure in the run, and an open row misses
-its limit and stands on the open list.
+at tt. The 1.5 V step of the settling rows is the one under Operating conditions, an
+output step from +0.75 to -0.75 V differential. A row that reads not measured has no
+figure in the run, and an open row misses its limit and stands on the open list.
 
 .. include:: results.rst
 
@@ -188,7 +191,8 @@ Curves
 
 .. figure:: step.png
 
-   Response to a 1.5 V differential output step and its settling into the 0.5 mV band
+   Response to the output step from +0.75 to -0.75 V differential and its settling into
+   the 0.5 mV band
    (step testbench, extracted core, ``signoff run signoff/rolda.toml``).
 
 .. figure:: loop_gain.png
@@ -485,6 +489,12 @@ The open list (signoff/pending) holds these items:
   "Wake and power-down hand-over"). The larger OTA loads and fixed sinks, which the
   dynamic range at gain -2 needed, about tripled the ota_on edge's excursion (design
   notes, "Wake excursion at ota_on tripled by the larger sources").
+- The specification's "on wake no device enters triode" is not met by the present
+  hand-over (handover_revision). During the excursion at ota_on the NMOS cascodes
+  leave saturation at every corner, the PMOS cascodes and the input pair at tt and
+  ss_cold, and an output load source at ss_cold with +1.5 V held. The wake_saturation
+  rows read only the tail, the folding sinks and the cascode-load sources, through copies driven from the
+  amplifier's nodes, and so do not show the others.
 - The error amplifier's diode loads (cmfb_diode_centroid) are not in common centroid.
   Split into half-width stacks they no longer mirror into the 4 um sink fingers in the
   same ratio at every corner, which put the output common mode 10.4 mV (tt) and 33.5 mV

@@ -28,7 +28,9 @@ First review
        bias_on until ota_on. The error amplifier runs from bias_on with vcmfb held at vss.
      - ``wake`` at 0, +1.5 and -1.5 V, every corner: ``wake.excursion_mv`` against the
        project row ``wake_excursion`` and ``wake.sat_margin_mv`` against
-       ``wake_saturation``.
+       ``wake_saturation``, which reads the tail, sinks and cascode-load sources but
+       not the cascodes; these still leave saturation during the ota_on excursion (open
+       item handover_revision).
    * - 2
      - The summing-node pole (input pair behind 5 kOhm) was left out of the
        differential phase margin.
@@ -240,7 +242,7 @@ steps, 11.5 dB higher at 200 kHz and 14 dB lower at half amplitude), settling (5
 both phase margins at a second break point, and the enabled current (0.817 mA).
 
 Review of the hand-over revision and of the gain of -2
------------------------------------------------------
+------------------------------------------------------
 
 The wake and enable testbenches of the extracted core were rerun with the internal nodes
 saved, and runs with ideal elements isolated each move of the outputs. The conditions

@@ -69,15 +69,15 @@ the input halved, and the gain change rows toggle gain2 while enabled. Rows mark
 | THD at 3.0 Vpp, 50 kHz (dB) | -74 at most | extracted | -108.7 | -110.6 | -106.0 | thd |
 | THD, 10 mismatch samples at tt, worst (dB) | -74 at most | extracted | -107.5 | | | thd |
 | dynamic range, 10 Hz to 1 MHz (dB) | 82 at least | extracted | 87.6 | 88.6 | 87.0 | noise |
-| settling of a 1.5 V step to 0.5 mV (ns) | 250 at most | extracted | 53.3 | 70.6 | 60.9 | step |
+| settling of the step from +0.75 to -0.75 V differential to 0.5 mV (ns) | 250 at most | extracted | 53.3 | 70.6 | 60.9 | step |
 | differential phase margin (deg) | 55 at least | extracted | 74.5 | 79.3 | 70.2 | loop |
 | common-mode phase margin (deg) | 55 at least | extracted | 69.6 | 74.2 | 64.0 | loop |
 | common-mode loop gain at 1 Hz (dB) | reported | extracted | 78.4 | 77.4 | 77.2 | loop |
 | wake to 0.5 mV (us) | 5 at most | extracted | 2.99 | 3.59 | 2.73 | wake |
 | cascode filter time constant (us) | 0.6 at most | extracted | 0.415 | 0.459 | 0.370 | wake |
-| least saturation margin of the OTA sources after ota_on (mV) | 0 at least | extracted | 108 | 61 | 105 | wake |
+| least saturation margin after ota_on of the tail, folding sinks and cascode-load sources, no other device (mV) | 0 at least | extracted | 108 | 61 | 105 | wake |
 | wake to 0.5 mV, 10 mismatch samples at tt, worst (us) | 5 at most | extracted | 3.03 | | | wake |
-| least saturation margin after ota_on, 10 mismatch samples at tt, worst (mV) | 0 at least | extracted | 92.5 | | | wake |
+| least saturation margin after ota_on of the same sources, 10 mismatch samples at tt, worst (mV) | 0 at least | extracted | 92.5 | | | wake |
 | output excursion on wake (mV), open | 100 at most | extracted | 987 | 1072 | 861 | wake |
 | output excursion after short en pulses (mV), open | 100 at most | extracted | 918 | 785 | 898 | enable |
 | settling after short en pulses to 0.5 mV (us) | 5 at most | extracted | 2.98 | 3.61 | 2.73 | enable |
@@ -90,7 +90,7 @@ the input halved, and the gain change rows toggle gain2 while enabled. Rows mark
 | gain -2: THD at 3.0 Vpp, 50 kHz (dB) | -74 at most | extracted | -105.3 | -105.8 | -103.0 | thd |
 | gain -2: THD, 10 mismatch samples at tt, worst (dB) | -74 at most | extracted | -104.2 | | | thd |
 | gain -2: dynamic range, 10 Hz to 1 MHz (dB) | 82 at least | extracted | 84.6 | 85.6 | 84.0 | noise |
-| gain -2: settling of a 1.5 V step to 0.5 mV (ns) | 250 at most | extracted | 95.9 | 106.7 | 84.1 | step |
+| gain -2: settling of the step from +0.75 to -0.75 V differential to 0.5 mV (ns) | 250 at most | extracted | 95.9 | 106.7 | 84.1 | step |
 | gain -2: differential phase margin (deg) | 55 at least | extracted | 85.2 | 89.7 | 81.2 | loop |
 | gain -2: common-mode phase margin (deg) | 55 at least | extracted | 69.8 | 74.3 | 64.2 | loop |
 | gain -2: wake to 0.5 mV (us) | 5 at most | extracted | 2.99 | 3.59 | 2.73 | wake |
