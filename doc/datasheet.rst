@@ -493,8 +493,8 @@ The open list (signoff/pending) holds these items:
   hand-over (handover_revision). During the excursion at ota_on the NMOS cascodes
   leave saturation at every corner, the PMOS cascodes and the input pair at tt and
   ss_cold, and an output load source at ss_cold with +1.5 V held. The wake_saturation
-  rows read only the tail, the folding sinks and the cascode-load sources, through copies driven from the
-  amplifier's nodes, and so do not show the others.
+  rows read only the tail, the folding sinks and the cascode-load sources, through
+  copies driven from the amplifier's nodes, and so do not show the others.
 - The error amplifier's diode loads (cmfb_diode_centroid) are not in common centroid.
   Split into half-width stacks they no longer mirror into the 4 um sink fingers in the
   same ratio at every corner, which put the output common mode 10.4 mV (tt) and 33.5 mV
